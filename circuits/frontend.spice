@@ -19,4 +19,16 @@ Xrectifier_loads RFP RFN VDD VSS rectifier_core_loads
 
 * Estimated wire loads of the rectifier core, dropped once the core is drawn and extracted
 .subckt rectifier_core_loads RFP RFN VDD VSS
+
+* MIM bottom plates, 7.1 aF/um2 and 27.5 aF/um
+* three 14.2 um squares on RFP (two pump, one coupling)
+Cplates_rfp RFP VSS 8.97f
+* one 40 um square (upper reservoir) and one 14.2 um square (coupling) on RFN
+Cplates_rfn RFN VSS 18.75f
+
+* routing
+Cwire_rfp RFP VSS 3f
+Cwire_rfn RFN VSS 3f
+Cwire_vdd VDD VSS 5f
+
 .ends

@@ -1,0 +1,39 @@
+* Limiter at +5 dBm from cold, then a load step
+
+.include benches/antenna.spice
+.include circuits/frontend.spice
+
+* carrier switched on from cold within 10 ns
+.param amplitude = {2*sqrt(2*10**((pin_dbm-30)/10)*antenna_ohm)}
+Venvelope env 0 pwl(0 0 5n 0 15n 1)
+Xantenna port rfp rfn env antenna amplitude={amplitude}
+Xfrontend rfp rfn vdd 0 clk inhibit mod rx rst_n frontend
+
+* free supply, 0 to 200 uA load step at 2 us with a 10 ns edge
+Vload_sense vdd load 0
+Iload load 0 pwl(0 0 2u 0 2.01u 200u)
+
+* clock through a kit inverter on VDD
+Vclock clock_source 0 pulse(0 {vdd} 0 2n 2n 258.4n 520.8n)
+Rclock clock_source clock_in 1k
+Xclock clk clock_in vdd 0 sg13g2_inv_1
+
+* controller inputs held low through kit buffers on VDD
+Vlow low_source 0 0
+Rlow low_source low_in 1k
+Xinhibit inhibit low_in vdd 0 sg13g2_buf_1
+Xmod mod low_in vdd 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+set filetype=binary
+save v(vdd) i(vload_sense)
+tran 20p 4u 0 20p
+
+* highest supply over the whole run
+meas tran vdd_max_v max v(vdd)
+
+* vectors for measure/limit.py
+write limit.raw v(vdd) i(vload_sense)
+.endc
+.end

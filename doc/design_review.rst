@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases
+through it at the worst corner and reported only faults they could show. A second reading of the plan later
+added cases S1 and S2. The table keeps each finding, how bad it was, what was done about it, and which bench
+or run covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The pad, the pump capacitors' bottom plates and the switch branch used up the input capacitance before
+       any diode was counted, so the series inductor could step RFP up only 1.6 times.
+     - blocking
+     - Pump capacitors sized for ripple, bottom plates carried as wire loads, 85 fF budget on the whole input,
+       one inductor tuned at tt.
+     - ``harvest`` prints ``rfp_amplitude_v`` and ``input_ff`` at every corner.
+   * - R2
+     - The AC-coupled switch conducted on every negative peak while open, and rppd bias resistors cost about
+       1.4 uW.
+     - major
+     - Minimum-size MOS leakers hold the switch's coupled nodes, coupling capacitors of 0.3 pF or more.
+     - ``harvest`` and ``backscatter`` print ``switch_drain_min_v`` and ``branch_uw``.
+   * - R3
+     - The storage capacitor was sized for one interrupt, and a 50% reply left the supply inside the reset's
+       release band.
+     - major
+     - 150 pF storage, 3 uA delivered at the worst corner, a reply of 2 clocks in 8 for 4 subcarrier periods.
+     - ``frame`` prints ``vdd_min_v`` at every corner, held to 0.9 V by the project row ``frame_supply``.
+   * - R4
+     - A plain three-device sense string trips near 0.83 V at ff 70 C, so the limiter would eat the harvest.
+     - blocking
+     - Two long-L sense devices near their zero-TC point into a current-comparing gain stage.
+     - ``limit`` at every corner, ``harvest`` prints ``limiter_na``.
+   * - R5
+     - An RC in the sense path lets the supply overshoot past the device rating at a +5 dBm start.
+     - blocking
+     - No RC in the sense path, the storage capacitor is the dominant pole, the carrier switches on within
+       10 ns in the bench.
+     - ``limit`` prints ``vdd_max_v`` and ``ring_peaks``.
+   * - R6
+     - A diode-divider reference that holds through 3 us at fast settles in up to 300 us at slow, so the first
+       interrupt after power-up is missed.
+     - major
+     - A sampled divider transfers charge onto the reference each clock, frozen while RX is low.
+     - ``gap`` at every corner and in six mismatch samples, reference from 0 V, ``gap_fall_delay`` row.
+   * - R7
+     - A reset released inside another tag's frame parses a false 101, and a mis-framed tag stays deaf.
+     - major
+     - Arm after 24 clocks of RX high, abort after 24 clocks high inside a frame, compare at the fifth
+       interrupt only.
+     - ``make logic-bench`` (the ``logic`` bench), and ``frame`` starts at least 24 clocks after reset release.
+   * - R8
+     - One MOS threshold plus ramp delay spreads wider than the 0.70 to 0.95 V release window.
+     - major
+     - PTAT offset that cancels the threshold's drift, centred at 0.82 V, small delay current.
+     - ``por_ramp`` and ``por_fast`` at every corner.
+   * - R9
+     - The frame and start-up runs exceed a 30-minute run limit and CI's aim.
+     - major
+     - CPU budget per bench, short benches, ``minutes = 60`` on ``frame`` and ``startup``.
+     - ``doc/runtime.rst``.
+   * - S1
+     - After a strong field drops to -12 dBm, the envelope falls below the held reference, RX stays low, and
+       the reference is never updated again.
+     - major
+     - (filled in below)
+     - ``gap_step``.
+   * - S2
+     - The controller matched at the fifth interrupt and replied while the carrier was still off, so the first
+       subcarrier burst was never reflected.
+     - major
+     - After a match the controller waits for RX to rise before it sets INHIBIT and starts the reply.
+     - ``frame`` counts the reflection bursts at the antenna port while the carrier is on.
