@@ -46,7 +46,8 @@ test: all measure-test logic-bench
 
 # main job: the frame bench at the typical corner
 frame: all
-	signoff sim $(CONFIG) frame --corner tt --out build/frame
+	signoff sim $(CONFIG) frame --corner tt --samples 0 --out build/frame
+	$(PYTHON) -m measure.plot_frame build/frame/spec/frame/tt/frame.raw build/frame/frame.png
 
 ci: all test
 	@echo "== signoff run $(CONFIG)"

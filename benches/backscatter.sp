@@ -38,7 +38,7 @@ save v(xfrontend.xrectifier.switch_p) v(xfrontend.xrectifier.switch_n)
 save @c.xfrontend.xrectifier.xccouple_p.c1[i] @c.xfrontend.xrectifier.xccouple_n.c1[i]
 
 * keep the last two clock periods of the open state and 1.3 us of the closed one
-tran 20p 4u 1.1u 20p
+tran 50p 4u 1.1u 50p
 
 * write the vectors for measure/backscatter.py
 set wr_singlescale

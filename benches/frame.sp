@@ -5,9 +5,10 @@
 .include circuits/frontend.spice
 
 * 101 frame after 24 clocks of carrier
-* The frame starts at 20 us, at least 24 clocks after reset release at every corner.
-.param amplitude = {2*sqrt(2*10**((pin_dbm-30)/10)*antenna_ohm)}
-.param start = 20u
+* The frame starts at 17 us, at least 24 clocks after reset release at every corner.
+.param frame_dbm = -12
+.param amplitude = {2*sqrt(2*10**((frame_dbm-30)/10)*antenna_ohm)}
+.param start = 17u
 .param edge = 20n
 Venvelope env 0 pwl(0 1
 + {start} 1 {start+edge} 0 {start+3u} 0 {start+3u+edge} 1
@@ -34,7 +35,7 @@ Xclock clk clock_in vdd 0 sg13g2_inv_1
 set num_threads=1
 set filetype=binary
 save v(vdd) v(rst_n) v(rx) v(mod) v(inhibit) v(env) v(port) v(rfn) v(xantenna.open)
-tran 20p 84u 0 20p uic
+tran 50p 78u 0 50p uic
 write frame.raw v(vdd) v(rst_n) v(rx) v(mod) v(inhibit) v(env) v(port) v(rfn) v(xantenna.open)
 .endc
 .end

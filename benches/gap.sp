@@ -23,14 +23,14 @@ Rlow low_source low_in 1k
 Xinhibit inhibit low_in vdd 0 sg13g2_buf_1
 Xmod mod low_in vdd 0 sg13g2_buf_1
 
-* storage capacitor charged; the slicer's reference and sampling node start from 0 V
-.ic v(vdd)=1.0 v(xfrontend.xslicer.ref)=0 v(xfrontend.xslicer.mid)=0
+* storage capacitor charged; the slicer's reference starts from 0 V
+.ic v(vdd)=1.0 v(xfrontend.xslicer.ref)=0
 
 .control
 set num_threads=1
 set filetype=binary
-save v(env) v(rx) v(vdd)
-tran 20p 8.55u 0 20p
-write gap.raw v(env) v(rx) v(vdd)
+save v(env) v(rx) v(vdd) v(xfrontend.xslicer.env) v(xfrontend.xslicer.ref)
+tran 50p 8.55u 0 50p
+write gap.raw v(env) v(rx) v(vdd) v(xfrontend.xslicer.env) v(xfrontend.xslicer.ref)
 .endc
 .end

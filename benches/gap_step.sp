@@ -29,16 +29,17 @@ Xmod mod low_in vdd 0 sg13g2_buf_1
 * observer for the stop condition, RX once the step has settled; it loads nothing
 Bwatch watch 0 V = time > 6u ? v(rx) : 0
 
-.ic v(vdd)=1.0 v(xfrontend.xslicer.ref)=0 v(xfrontend.xslicer.mid)=0
+* storage capacitor charged; the slicer's reference starts from 0 V
+.ic v(vdd)=1.0 v(xfrontend.xslicer.ref)=0
 
 .control
 set num_threads=1
 set filetype=binary
-save v(env) v(rx) v(watch)
+save v(env) v(rx) v(watch) v(xfrontend.xslicer.env) v(xfrontend.xslicer.ref)
 
 * stop once RX is high after the step, 24 us at most
 stop when v(watch) > 0.6
-tran 20p 24u 0 20p
-write gap_step.raw v(env) v(rx)
+tran 50p 24u 0 50p
+write gap_step.raw v(env) v(rx) v(xfrontend.xslicer.env) v(xfrontend.xslicer.ref)
 .endc
 .end

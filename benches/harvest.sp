@@ -46,7 +46,7 @@ save v(xfrontend.xrectifier.switch_p) v(xfrontend.xrectifier.switch_n)
 save @c.xfrontend.xrectifier.xccouple_p.c1[i] @c.xfrontend.xrectifier.xccouple_n.c1[i]
 
 * keep the last 1.1 us, two clock periods after the pump has settled
-tran 20p 2.2u 1.1u 20p
+tran 50p 2.2u 1.1u 50p
 
 * write the vectors for measure/harvest.py
 set wr_singlescale

@@ -9,9 +9,10 @@ Venvelope env 0 pwl(0 0 5n 0 15n 1)
 Xantenna port rfp rfn env antenna amplitude={amplitude}
 Xfrontend rfp rfn vdd 0 clk inhibit mod rx rst_n frontend
 
-* free supply, 0 to 200 uA load step at 2 us with a 10 ns edge
+* free supply, 0 to 200 uA load step at 3 us with a 10 ns edge
+* The step waits until the limiter has held the supply for about 1 us.
 Vload_sense vdd load 0
-Iload load 0 pwl(0 0 2u 0 2.01u 200u)
+Iload load 0 pwl(0 0 3u 0 3.01u 200u)
 
 * clock through a kit inverter on VDD
 Vclock clock_source 0 pulse(0 {vdd} 0 2n 2n 258.4n 520.8n)
@@ -28,7 +29,7 @@ Xmod mod low_in vdd 0 sg13g2_buf_1
 set num_threads=1
 set filetype=binary
 save v(vdd) i(vload_sense)
-tran 20p 4u 0 20p
+tran 50p 5.5u 0 50p
 
 * highest supply over the whole run
 meas tran vdd_max_v max v(vdd)

@@ -30,7 +30,7 @@ save v(vdd) v(rst_n)
 
 * stop at reset release, 60 us at most
 stop when v(rst_n) > 0.7
-tran 20p 60u 0 20p
+tran 50p 60u 0 50p
 write startup.raw v(vdd) v(rst_n)
 .endc
 .end

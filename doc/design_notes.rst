@@ -1,0 +1,65 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix taken. Figures name the bench and
+corner that showed them.
+
+Simulation cost
+---------------
+
+Whole-circuit benches ran at about 200 time points a second, ten times slower than planned, and the first
+harvest, gap and limit runs hit their time limits. One PSP evaluation costs about 9 us on this machine, with
+about three Newton iterations a step, and every transistor of the chip is evaluated at every RF step. The
+blocks were redrawn to device budgets (limiter 10, reset 14, slicer 20 transistors), the controller's 26
+flip-flops were replaced by one kit inverter into a 338 fF MIM capacitor with the same switched charge, and its
+kit buffers by kit inverters.
+
+Gear integration at a 20 ps step read the harvest current 7% low, because its damping takes energy out of the
+high-Q input resonance. Trapezoidal integration at a 50 ps step reads within 2% of the converged value with
+2.4 times fewer points, so every RF bench uses ``method=trap reltol=1e-3`` and a 50 ps step limit
+(rectifier core alone, tt, -12 dBm, supply held at 1.0 V).
+
+Rectifier and switch
+--------------------
+
+The open switch branch absorbed 0.35 to 1 uW. Leakers of 0.13 um length leaked at the 1.4 V crest and the
+trough clamp refilled that charge every cycle. Leakers of 1 um length brought the branch to 0.06 uW in a
+core-only run.
+
+The carrier coupled into the switch gate and was dissipated in the MOD driver's output resistance, 2.5 uW
+through 5 kohm. A 1 pF MIM capacitor from MOD to VSS holds the gate at RF ground and brought the branch to
+0.16 uW in ``harvest``.
+
+At 50 nH the inductor was tuned for the plan's 85 fF, but the chip presents 59 fF, so ``harvest`` gave only
+6.6 uA at tt. Retuned once at tt to 66 nH, it gives 12.0 uA.
+
+Limiter
+-------
+
+Two long-L diodes near their zero-temperature-coefficient point into a current comparison gave a trip spread of
+0.4 to 0.6 V between ss 0 C and ff 70 C, because a two-device string's current rises only about 2.4 times from
+1.0 to 1.2 V in this kit. A comparator-driven shunt relaxed by 300 to 400 mV on 150 pF because a slow
+high-gain node sat inside the loop, so the shunt is driven proportionally. The shunt gate emptied only through
+its mirror diode, a 0.8 us tail, and a resistor to VSS now empties it.
+
+Power-on reset
+--------------
+
+A mid-rail "supply good" node caused shoot-through in the next inverter and stopped ngspice with "timestep too
+small"; hysteresis current and a long-L inverter fixed it. Minimum-width (0.15 um) mirrors gave 1:1 instead of
+2:1 in weak inversion and latched the PTAT stack into a wrong state at ff 0 C, so mirrors use 0.5 um units.
+
+Slicer
+------
+
+Kickback from a large PMOS input pair pumped the reference above the envelope while the transfer switch was
+closed. The transfer now happens while CLK is low, the comparator is clocked later, and the pair is small.
+With a 100 mV envelope each divider diode passes about 1 pA at ss 0 C and the divider never settles, so the
+detector's coupling capacitor and diodes were sized for an envelope of 240 mV or more at ss 0 C. Wider detector
+diodes lowered the envelope because their capacitance divided the RF swing.
+
+Controller
+----------
+
+Under Icarus 13, ``$isunknown`` reported known zeros as unknown in the logic bench, which now tests for unknowns
+another way.
