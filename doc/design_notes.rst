@@ -63,3 +63,52 @@ Controller
 
 Under Icarus 13, ``$isunknown`` reported known zeros as unknown in the logic bench, which now tests for unknowns
 another way.
+
+Lean limiter and reset
+----------------------
+
+An NMOS-diode reference fed by a long PMOS held VDD at 0.54 V from a cold start, because the reference starts
+at 0 V and its feed needs VDD. The limiter's reference now hangs from VDD with an NMOS input.
+
+A diode stack driving the shunt gate directly could not give both 50 nA at 1.0 V and 0.5 mA at 1.32 V, because
+its gain to the gate is below one and the shunt needs about 83 mV a decade. An input NMOS into a 1 Mohm rppd
+pull-up adds the gain.
+
+The reset released at its Schmitt trigger's own threshold (0.56 V), because the NMOS sense beat a PMOS load
+gated to VSS from 0.15 V in weak inversion. The load is now gated from RST_N, which also gives hysteresis.
+
+The reset did not assert again at slow after the 10 us drop, because a weak charge device let the delay node
+fall only to 0.5 V. A shorter charge device and a stronger Schmitt PMOS pair fixed it.
+
+An eight-stage PMOS ladder with temperature compensation gave 0.815, 0.753 and 0.954 V in DC at tt, slow and
+fast, but in the 100 us ramp at slow its picoampere taps could not hold against gate coupling and the reset
+never released. It was dropped for the two-threshold detector, whose spread is the open item below.
+
+Both lean blocks set their trip with a sum of MOS thresholds, which moves by about +0.3 V at slow and -0.4 V
+at fast: the limiter trips at 1.58 V at slow and clamps near 0.8 V at fast, and the reset releases at 0.545 V
+at fast (``limit`` and ``por_ramp``, 5.5 us and 200 us runs). These stay open.
+
+Lean slicer
+-----------
+
+Switches that shorted the latch nodes together could not overpower the powered latch, so RX stuck in its first
+state. Reset switches to ground with weaker input devices replaced them.
+
+The sample switch ran from a slow clock, so sample and share were both closed during the reset pulse and the
+reference followed the divider within one clock. A fast inverter now times the sample and share switches, and
+the slower reset clock comes from an RC delay.
+
+An RC filter straight on the latch node held the last decision and pushed about 4.5 uA into the next one, so
+the latch stuck. An inverter now stands between the latch and the filter.
+
+The freeze and the recovery timer of the plan needed 21 to 22 transistors on their own. The lean slicer
+refreshes its reference from a sampled rppd divider every clock instead, so a falling field cannot lock it, at
+the cost of a reference that decays through the interrupt (30 mV above the envelope at the end of a 3 us
+interrupt, tt, -12 dBm, in ``gap``).
+
+Controller interface
+--------------------
+
+XSPICE bridges halve ngspice's time step: with any adc or dac bridge in the deck the whole circuit runs at
+about 47,000 points a microsecond against 21,000 without one, at the same step limit. The frame bench pays this
+for the whole run, which is why it starts its frame only 17 us in.

@@ -49,7 +49,9 @@ or run covers it now.
      - A diode-divider reference that holds through 3 us at fast settles in up to 300 us at slow, so the first
        interrupt after power-up is missed.
      - major
-     - A sampled divider transfers charge onto the reference each clock, frozen while RX is low.
+     - A sampled divider shares a small charge packet onto the reference each clock, so it settles in a few
+       clocks at every corner. The divider is two rppd resistors, whose ratio does not spread with the corner.
+       The specification names a diode divider, so this stays on the open list.
      - ``gap`` at every corner and in six mismatch samples, reference from 0 V, ``gap_fall_delay`` row.
    * - R7
      - A reset released inside another tag's frame parses a false 101, and a mis-framed tag stays deaf.
@@ -71,8 +73,10 @@ or run covers it now.
      - After a strong field drops to -12 dBm, the envelope falls below the held reference, RX stays low, and
        the reference is never updated again.
      - major
-     - (filled in below)
-     - ``gap_step``.
+     - The reference is no longer frozen while RX is low: a sampled rppd divider refreshes it every clock, so
+       it follows a falling envelope by itself. The transfer timer of the plan is not needed.
+     - ``gap_step`` (row ``gap_step_recovery``). Its step does not yet drive RX low, so the recovery is not
+       exercised; this stays on the open list.
    * - S2
      - The controller matched at the fifth interrupt and replied while the carrier was still off, so the first
        subcarrier burst was never reflected.

@@ -40,7 +40,7 @@ def table(folder):
     lines = ["| Bench | Run | Wall s | Simulated us | s per us |", "|---|---|---|---|---|"]
     for bench, run, wall, simulated in runs(folder):
         rate = f"{wall / simulated:.0f}" if simulated else "stops early"
-        shown = f"{simulated:g}" if simulated else "to release"
+        shown = f"{simulated:g}" if simulated else "until its stop condition"
         lines.append(f"| {bench} | {run} | {wall:.0f} | {shown} | {rate} |")
     if len(lines) == 2:
         raise SystemExit(f"no runs under {folder}/spec")
