@@ -46,17 +46,8 @@ def measure(path):
     figures["gamma_closed"] = abs(rf.reflection(*states[1]))
     figures["gamma_change"] = rf.reflection_change(states[0], states[1])
 
-    # open switch branch; cap_cmim's current flows from the switch side to RFP or RFN
-    switch_p = rf.column(vectors, "v(xfrontend.xrectifier.switch_p)")
-    switch_n = rf.column(vectors, "v(xfrontend.xrectifier.switch_n)")
-    figures["switch_drain_min_v"] = min(rf.extreme(time, switch_p, *open_window),
-                                        rf.extreme(time, switch_n, *open_window))
-    branch = rf.absorbed_power(
-        time,
-        [rf.column(vectors, "v(rfp)"), rfn],
-        [-rf.column(vectors, "@c.xfrontend.xrectifier.xccouple_p.c1[i]"),
-         -rf.column(vectors, "@c.xfrontend.xrectifier.xccouple_n.c1[i]")],
-        *open_window)
+    # open switch branch
+    figures["switch_drain_min_v"], branch = rf.switch_branch(vectors, *open_window)
     figures["branch_uw"] = branch * 1e6
     return figures
 

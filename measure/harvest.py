@@ -38,16 +38,7 @@ def measure(path):
     figures["source_amplitude_v"] = abs(source)
 
     # open switch branch
-    switch_p = rf.column(vectors, "v(xfrontend.xrectifier.switch_p)")
-    switch_n = rf.column(vectors, "v(xfrontend.xrectifier.switch_n)")
-    figures["switch_drain_min_v"] = min(rf.extreme(time, switch_p, t0, t1), rf.extreme(time, switch_n, t0, t1))
-    # cap_cmim's current flows from its top plate (the switch side) to RFP or RFN, so negate it
-    branch = rf.absorbed_power(
-        time,
-        [rf.column(vectors, "v(rfp)"), rf.column(vectors, "v(rfn)")],
-        [-rf.column(vectors, "@c.xfrontend.xrectifier.xccouple_p.c1[i]"),
-         -rf.column(vectors, "@c.xfrontend.xrectifier.xccouple_n.c1[i]")],
-        t0, t1)
+    figures["switch_drain_min_v"], branch = rf.switch_branch(vectors, t0, t1)
     figures["branch_uw"] = branch * 1e6
     return figures
 

@@ -173,3 +173,21 @@ def absorbed_power(time, voltages, currents, t0, t1):
 
 def phase_degrees(value):
     return math.degrees(cmath.phase(value))
+
+
+def switch_branch(vectors, t0, t1):
+    """Return (lowest switch node voltage, RF power absorbed by the switch branch) over [t0, t1].
+
+    cap_cmim's current flows from its top plate (the switch side) to RFP or RFN, so it is negated
+    to give the current flowing into the branch at each pin.
+    """
+    time = column(vectors, "time")
+    lowest = min(extreme(time, column(vectors, f"v(xfrontend.xrectifier.switch_{side})"), t0, t1)
+                 for side in ("p", "n"))
+    power = absorbed_power(
+        time,
+        [column(vectors, "v(rfp)"), column(vectors, "v(rfn)")],
+        [-column(vectors, "@c.xfrontend.xrectifier.xccouple_p.c1[i]"),
+         -column(vectors, "@c.xfrontend.xrectifier.xccouple_n.c1[i]")],
+        t0, t1)
+    return lowest, power

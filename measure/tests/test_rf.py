@@ -251,3 +251,26 @@ def test_backscatter_figures(tmp_path):
     write_table(path, {name: values[keep] for name, values in columns.items()})
     with pytest.raises(rf.MeasureError):
         backscatter.measure(path)
+
+
+def test_switch_branch_power_and_lowest_node():
+    time = np.linspace(0, 40 / rf.CARRIER_HZ, 40 * 64 + 1)
+    wave = np.sin(2 * np.pi * rf.CARRIER_HZ * time)
+    vectors = {
+        "time": time,
+        "v(rfp)": 0.5 * wave,
+        "v(rfn)": np.zeros_like(time),
+        # negated cap_cmim currents: 0.5 V across 1 kohm flows into the branch at RFP
+        "@c.xfrontend.xrectifier.xccouple_p.c1[i]": -0.5 * wave / 1e3,
+        "@c.xfrontend.xrectifier.xccouple_n.c1[i]": np.zeros_like(time),
+        "v(xfrontend.xrectifier.switch_p)": -0.2 + 0.1 * wave,
+        "v(xfrontend.xrectifier.switch_n)": -0.1 + 0.1 * wave,
+    }
+    lowest, power = rf.switch_branch(vectors, 0, time[-1])
+    assert lowest == pytest.approx(-0.3, abs=1e-3)
+    assert power == pytest.approx(0.5 ** 2 / 2 / 1e3, rel=1e-3)
+    vectors["@c.xfrontend.xrectifier.xccouple_p.c1[i]"] *= -1
+    assert rf.switch_branch(vectors, 0, time[-1])[1] == pytest.approx(-0.5 ** 2 / 2 / 1e3, rel=1e-3)
+    del vectors["v(xfrontend.xrectifier.switch_n)"]
+    with pytest.raises(rf.MeasureError):
+        rf.switch_branch(vectors, 0, time[-1])
