@@ -30,7 +30,8 @@ controller-deck: build/cosim/tag_logic.so
 	cd build/controller && PDK=ihp-sg13g2 ngspice -b controller_frame.sp > controller_frame.log 2>&1
 	@grep -E '^[a-z_]+ = ' build/controller/controller_frame.log
 
-# controller's self-checking bench; its last figure line is failures = N
+# controller's self-checking bench, about a minute; it prints unknowns = N and, last, failures = N,
+# and exits non-zero when either is above 0
 logic-bench:
 	@mkdir -p build/logic
 	@echo "== compiling the controller bench"

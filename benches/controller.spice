@@ -33,9 +33,10 @@ Xinhibit_inverter INHIBIT inhibit_in VDD VSS sg13g2_inv_1
 Xmod_inverter MOD mod_in VDD VSS sg13g2_inv_1
 
 * clock load of the synthesised controller
-* The model draws nothing from VDD. A Yosys synthesis gives 26 sg13g2_dfrbpq_1, each 13 fF of switched
-* capacitance at 1.92 MHz (25 nA at 1.0 V, simulated at tt). One kit inverter into 338 fF stands for all 26:
-* 26 transistor-level flip-flops made a frame run about 50 times slower.
+* The model draws nothing from VDD. Synthesis gives 19 sg13g2_dfrbpq_1, each about 13 fF of switched
+* capacitance at 1.92 MHz (simulated at tt). One kit inverter into 338 fF, 26 flip-flops' worth, stands for
+* them and their clock buffers and draws about 0.70 uA at 1.0 V. Transistor-level flip-flops made a frame
+* run about 50 times slower.
 Xclock_load clock_load clock_inverted VDD VSS sg13g2_inv_4
 XCclock_load clock_load VSS cap_cmim w=15u l=15u
 

@@ -10,9 +10,13 @@ module tag_logic #(
     output logic mod
 );
 
-    localparam int ARM_CLOCKS = 24;
-    localparam int ONE_CLOCKS = 12;
-    localparam int REPLY_CLOCKS = 32;
+    // RX high samples to arm the decoder, and to abort a frame
+    localparam int ARM_SAMPLES = 16;
+    // RX high samples that read as a 1
+    localparam int ONE_SAMPLES = 7;
+    // 2 subcarrier periods at CLK/8
+    localparam int REPLY_CLOCKS = 16;
+    localparam int RUN_BITS = $clog2(ARM_SAMPLES > REPLY_CLOCKS ? ARM_SAMPLES : REPLY_CLOCKS);
 
     typedef enum logic [2:0] {
         IDLE,
@@ -25,32 +29,33 @@ module tag_logic #(
 
     state_t state, state_next;
     logic rx_now, rx_last;
-    logic [4:0] run, run_next;
-    logic [3:0] bits, bits_next;
-    logic [2:0] count, count_next;
-    logic [4:0] phase, phase_next;
+    logic [RUN_BITS-1:0] run, run_next;
+    logic [2:0] bits, bits_next;
+    logic [1:0] count, count_next;
     logic line_low, bit_value;
 
     // A single low sample is a glitch; two in a row open an interrupt
     assign line_low = !rx_now && !rx_last;
-    assign bit_value = run >= 5'(ONE_CLOCKS);
+
+    // Count high samples only, so that run is the number of high samples at the decision.
+    // A run that also counted the interrupt's first low sample would read one more.
+    assign bit_value = run >= RUN_BITS'(ONE_SAMPLES);
 
     // next state
+    // run counts RX high samples while decoding and reply clocks while replying
     always_comb begin
         state_next = state;
         run_next = run;
         bits_next = bits;
         count_next = count;
-        phase_next = phase;
 
-        unique case (state)
+        case (state)
             IDLE: begin
                 if (line_low) begin
                     run_next = '0;
-                end else if (run == 5'(ARM_CLOCKS - 1)) begin
-                    state_next = ARMED;
-                end else begin
-                    run_next = run + 5'd1;
+                end else if (rx_now) begin
+                    if (run == RUN_BITS'(ARM_SAMPLES - 1)) state_next = ARMED;
+                    else run_next = run + 1'b1;
                 end
             end
 
@@ -62,28 +67,31 @@ module tag_logic #(
                 end
             end
 
+            // Both last samples were low, so the first high sample ends the interrupt
             GAP: begin
-                if (!line_low) begin
+                if (rx_now) begin
                     state_next = CARRIER;
-                    run_next = 5'd1;
+                    run_next = RUN_BITS'(1);
                 end
             end
 
             CARRIER: begin
                 if (line_low) begin
-                    bits_next = {bits[2:0], bit_value};
-                    count_next = count + 3'd1;
-                    if (count == 3'd3) begin
-                        if ({bits[2:0], bit_value} == {1'b1, ID}) state_next = WAIT;
+                    // Shift in by truncation: a part select here makes Icarus print a notice per instance
+                    bits_next = 3'({bits, bit_value});
+                    count_next = count + 2'd1;
+                    if (count == 2'd3) begin
+                        // fifth interrupt: start bit and address together
+                        if ({bits, bit_value} == {1'b1, ID}) state_next = WAIT;
                         else state_next = IDLE;
                         run_next = '0;
                     end else begin
                         state_next = GAP;
                     end
-                end else if (run == 5'(ARM_CLOCKS - 1)) begin
-                    state_next = ARMED;
-                end else begin
-                    run_next = run + 5'd1;
+                end else if (rx_now) begin
+                    // no symbol is this long: abort, the line is armed again
+                    if (run == RUN_BITS'(ARM_SAMPLES - 1)) state_next = ARMED;
+                    else run_next = run + 1'b1;
                 end
             end
 
@@ -91,16 +99,16 @@ module tag_logic #(
             WAIT: begin
                 if (rx_now) begin
                     state_next = REPLY;
-                    phase_next = '0;
+                    run_next = '0;
                 end
             end
 
             REPLY: begin
-                if (phase == 5'(REPLY_CLOCKS - 1)) begin
+                if (run == RUN_BITS'(REPLY_CLOCKS - 1)) begin
                     state_next = IDLE;
                     run_next = '0;
                 end else begin
-                    phase_next = phase + 5'd1;
+                    run_next = run + 1'b1;
                 end
             end
 
@@ -117,7 +125,6 @@ module tag_logic #(
             run <= '0;
             bits <= '0;
             count <= '0;
-            phase <= '0;
             inhibit <= 1'b0;
             mod <= 1'b0;
         end else begin
@@ -127,9 +134,8 @@ module tag_logic #(
             run <= run_next;
             bits <= bits_next;
             count <= count_next;
-            phase <= phase_next;
             inhibit <= state_next == REPLY;
-            mod <= state_next == REPLY && phase_next[2:0] < 3'd2;
+            mod <= state_next == REPLY && run_next[2:0] < 3'd2;
         end
     end
 
