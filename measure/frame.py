@@ -10,9 +10,9 @@ from measure import edges, rawfile, rf
 from measure.startup import release
 
 CLOCK_HZ = 1.92e6
-ARMING_CLOCKS = 24
-REPLY_EDGES = 8
-REPLY_BURSTS = 4
+ARMING_CLOCKS = 16
+REPLY_EDGES = 4
+REPLY_BURSTS = 2
 WINDOW_PERIODS = 10
 BURST_THRESHOLD = 0.3
 LOW_V = 0.3
@@ -69,7 +69,8 @@ def figures(waves):
     return_node = rawfile.signal(waves, "v(rfn)")
     source = rawfile.signal(waves, "v(xantenna.open)")
 
-    released = release(time, supply, reset)
+    # The supply starts charged, so a release at any level counts; the supply rows judge the level.
+    released = release(time, supply, reset, lowest_v=0.0)
     if released is None:
         raise rawfile.RawFileError("reset never released, so the frame was not decoded")
     release_time = released[0]

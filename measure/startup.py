@@ -12,10 +12,10 @@ RELEASE_FRACTION = 0.5
 LOWEST_RELEASE_V = 0.7
 
 
-def release(time, supply, reset):
-    """Time and supply of the first rising crossing of RST_N through half the supply, or None."""
+def release(time, supply, reset, lowest_v=LOWEST_RELEASE_V):
+    """Time and supply of the first rising crossing of RST_N through half the supply above lowest_v, or None."""
     above = reset > RELEASE_FRACTION * supply
-    valid = supply > LOWEST_RELEASE_V
+    valid = supply > lowest_v
     rising = np.flatnonzero(~above[:-1] & above[1:] & valid[1:]) + 1
     if rising.size == 0:
         return None

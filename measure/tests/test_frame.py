@@ -10,12 +10,12 @@ IDLE = 0.2
 CLOSED = -0.6
 
 
-def synthetic(release_at=0.2e-6, frame_at=13.2e-6, pulses=(14.0e-6, 14.4e-6, 14.8e-6, 15.2e-6),
-              dip=None, carrier_off=None):
+def synthetic(release_at=0.2e-6, frame_at=13.2e-6, pulses=(14.0e-6, 14.6e-6),
+              dip=None, carrier_off=None, level=1.0):
     coarse = np.arange(0, 11e-6, 10e-9)
     fine = np.arange(11e-6, 16e-6, 1 / (CARRIER * 20))
     time = np.concatenate([coarse, fine])
-    supply = np.ones_like(time)
+    supply = np.full_like(time, level)
     if dip is not None:
         supply = np.where((time > 14e-6) & (time < 14.2e-6), dip, supply)
     reset = np.where(time >= release_at, supply, 0.0)
@@ -35,23 +35,23 @@ def synthetic(release_at=0.2e-6, frame_at=13.2e-6, pulses=(14.0e-6, 14.4e-6, 14.
 
 def test_whole_reply_matches():
     result = frame.figures(synthetic())
-    assert result["toggles"] == 8
-    assert result["bursts"] == 4
+    assert result["toggles"] == 4
+    assert result["bursts"] == 2
     assert result["matched"] == 1
     assert result["armed_clocks"] == pytest.approx((13.2 - 0.2) * 1.92, abs=0.05)
 
 
 def test_burst_without_carrier_is_not_counted():
     result = frame.figures(synthetic(carrier_off=(13.9e-6, 14.2e-6)))
-    assert result["toggles"] == 8
-    assert result["bursts"] == 3
+    assert result["toggles"] == 4
+    assert result["bursts"] == 1
     assert result["matched"] == 0
 
 
 def test_short_reply_does_not_match():
-    result = frame.figures(synthetic(pulses=(14.0e-6, 14.4e-6, 14.8e-6)))
-    assert result["toggles"] == 6
-    assert result["bursts"] == 3
+    result = frame.figures(synthetic(pulses=(14.0e-6,)))
+    assert result["toggles"] == 2
+    assert result["bursts"] == 1
     assert result["matched"] == 0
 
 
@@ -60,9 +60,18 @@ def test_lowest_supply():
     assert frame.figures(synthetic(dip=0.95))["vdd_min_v"] == pytest.approx(0.95)
 
 
+def test_release_on_a_low_supply_counts():
+    result = frame.figures(synthetic(level=0.6))
+    assert result["matched"] == 1
+    assert result["vdd_min_v"] == pytest.approx(0.6)
+    assert result["release_us"] == pytest.approx(0.2, abs=0.01)
+
+
 def test_frame_too_soon_after_reset_fails():
+    # 15.5 samples between release and frame fail, 16.5 pass
     with pytest.raises(rawfile.RawFileError):
-        frame.figures(synthetic(release_at=5e-6))
+        frame.figures(synthetic(release_at=13.2e-6 - 15.5 / 1.92e6))
+    assert frame.figures(synthetic(release_at=13.2e-6 - 16.5 / 1.92e6))["matched"] == 1
 
 
 def test_missing_vector_fails():
