@@ -109,6 +109,26 @@ interrupt, tt, -12 dBm, in ``gap``).
 Controller interface
 --------------------
 
-XSPICE bridges halve ngspice's time step: with any adc or dac bridge in the deck the whole circuit runs at
-about 47,000 points a microsecond against 21,000 without one, at the same step limit. The frame bench pays this
-for the whole run, which is why it starts its frame only 17 us in.
+XSPICE bridges halved ngspice's time step: with any adc or dac bridge in the deck the whole circuit ran at
+about 47,000 points a microsecond against 21,000 without one, at the same step limit. ngspice lowers ``trtol``
+to 1 whenever a deck holds an XSPICE device. ``set xtrtol=7`` before ``tran`` restores the usual step control,
+and the frame bench now runs at 20,000 points a microsecond (first 6 us at tt, slow and fast).
+
+Frame bench
+-----------
+
+The first frame runs never reached their end within 60 minutes, and could not have matched. The 78 us
+protocol cost about 30 s of one core a microsecond. ``.ic v(vdd)=1.0`` with ``uic`` left the storage cells'
+inner plates at 0 V, so the supply started near 0 V. With ``ic`` on the cells, ``uic`` still started every
+other node at 0 V, and the limiter's shunt gate at 0 V pulled the supply down to 0.43 V within 0.5 us. The
+bench now starts from an operating point, without ``uic``, in which ``.ic`` holds the supply at 1.0 V and the
+reset's delay node at 0 V, so the reset releases from a settled circuit (0.47 us in at tt, 0.70 us at slow).
+The protocol was shortened to 16 samples to arm, 1.5 and 5.0 us symbols and two reply periods, and the run
+stops once the last reply edge can have come, 51.6 us in. It matched at tt, slow and fast in single-bench
+runs of 34 to 39 minutes each.
+
+At slow, RX stays low until 2.9 us into the run, while the slicer's envelope and reference build up from the
+operating point, so the decoder arms only about 11.7 us in. The frame starts at 13 us for that reason.
+
+A controller counter sized by a fixed-width cast wrapped a 32-clock reply to 16 clocks without a warning. Its
+width now follows the protocol's constants.

@@ -32,7 +32,8 @@ or run covers it now.
      - The storage capacitor was sized for one interrupt, and a 50% reply left the supply inside the reset's
        release band.
      - major
-     - 150 pF storage, 3 uA delivered at the worst corner, a reply of 2 clocks in 8 for 4 subcarrier periods.
+     - 150 pF storage, a reply of 2 clocks in 8 for 2 subcarrier periods, then idle. The frame bench loads
+       the supply with kit cells that stand for the controller's clock load.
      - ``frame`` prints ``vdd_min_v`` at every corner, held to 0.9 V by the project row ``frame_supply``.
    * - R4
      - A plain three-device sense string trips near 0.83 V at ff 70 C, so the limiter would eat the harvest.
@@ -56,9 +57,11 @@ or run covers it now.
    * - R7
      - A reset released inside another tag's frame parses a false 101, and a mis-framed tag stays deaf.
      - major
-     - Arm after 24 clocks of RX high, abort after 24 clocks high inside a frame, compare at the fifth
-       interrupt only.
-     - ``make logic-bench`` (the ``logic`` bench), and ``frame`` starts at least 24 clocks after reset release.
+     - Arm after 16 samples of RX high, abort after 16 samples high inside a frame, compare at the fifth
+       interrupt only, return to idle on a mismatch.
+     - ``make logic-bench`` (the ``logic`` bench) releases reset at every clock across frames of all eight IDs,
+       and ``measure/frame.py`` fails a ``frame`` run whose first interrupt comes fewer than 16 samples after
+       reset release.
    * - R8
      - One MOS threshold plus ramp delay spreads wider than the 0.70 to 0.95 V release window.
      - major
@@ -69,6 +72,35 @@ or run covers it now.
      - major
      - CPU budget per bench, short benches, ``minutes = 60`` on ``frame`` and ``startup``.
      - ``doc/runtime.rst``.
+   * - R10
+     - The frame run never finished and could not have matched: ngspice lowers ``trtol`` to 1 with any XSPICE
+       device, the first protocol made a 78 us run, and the supply started at 0 V (``uic`` left the storage
+       cells' inner plates empty), then at 0.43 V (the limiter's shunt gate started at 0 V).
+     - blocking
+     - ``set xtrtol=7``; the frame starts from an operating point with the supply held at 1.0 V and the
+       reset's delay node empty; the compact protocol (16 samples to arm, 1.5 and 5.0 us symbols, two reply
+       periods); the run stops once the last reply edge can have come, 51.6 us in.
+     - ``frame`` at every corner in CI (rows ``frame_tt``, ``frame`` and ``frame_supply``), run times in
+       ``doc/runtime.rst``.
+   * - R17
+     - The logic bench could not fail CI, and the reset test could not see an output that reset leaves unknown.
+     - major
+     - The bench starts with every input and register unknown, counts unknown outputs at any time after reset
+       is first asserted, and exits non-zero when ``failures`` or ``unknowns`` is above 0.
+     - ``make logic-bench`` (rows ``logic_bench`` and ``logic_reset``).
+   * - R18
+     - The controller deck stated its clock load as 25 nA, where 338 fF at 1.92 MHz draws 0.65 uA.
+     - minor
+     - The comment now gives the measured 0.70 uA at 1.0 V, and the load stays in the frame bench's supply.
+     - ``make controller-deck`` prints ``clock_load_nw``; ``frame.vdd_min_v``.
+   * - R22
+     - The run counter read one more than the high samples at the decision, and one clock phase was checked.
+     - major
+     - The counter counts high samples only; a 1 is 7 samples or more. The logic bench sweeps eight clock
+       phases with the slicer's delays at both ends of their budgets (0 and 0.5 us falling, 0 and 0.3 us
+       rising).
+     - ``make logic-bench``. The ``gap`` bench does not yet print the analog delays that these budgets bound
+       (carrier edge to envelope crossing); its ``fall_delay_ns`` runs to the RX edge.
    * - S1
      - After a strong field drops to -12 dBm, the envelope falls below the held reference, RX stays low, and
        the reference is never updated again.

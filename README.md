@@ -74,8 +74,8 @@ the typical corner, which writes `build/frame/frame.png`:
 
     bash .ci/run --setup-only && PATH=$PWD/build/venv/bin:$PATH make frame
 
-In this version the frame run does not finish within its 60-minute run limit (see `doc/runtime.rst`), so it
-ends without figures or a plot; the rows it feeds stand in `signoff/pending`.
+The frame run takes about 35 to 40 minutes of one core (`doc/runtime.rst`). It prints whether the frame
+matched, the reply's MOD edges and reflection bursts, and the lowest supply after the frame starts.
 
 Pass the tests, the same command that CI runs:
 
