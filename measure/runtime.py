@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from measure import rawfile
+
 TRAN = re.compile(r"^\s*\.?tran\s+(\S+)\s+(\S+)(?:\s+(\S+))?", re.IGNORECASE | re.MULTILINE)
 STOP = re.compile(r"^\s*stop\s+when", re.IGNORECASE | re.MULTILINE)
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -17,12 +19,21 @@ def seconds(text):
     return float(match.group(1)) * UNITS[match.group(2)]
 
 
-def simulated_us(deck):
-    """Simulated microseconds of the deck's transient, or None for a deck that stops early or has none."""
+def simulated_us(deck, run=None):
+    """Simulated microseconds of the deck's transient, or None for a deck that stops early or has none.
+
+    An end that the deck computes ($&name) is read from the last time point of the run's binary raw file.
+    """
     found = TRAN.findall(deck)
     if not found or STOP.search(deck):
         return None
-    return seconds(found[-1][1]) * 1e6
+    end = found[-1][1]
+    if not end.startswith("$&"):
+        return seconds(end) * 1e6
+    written = sorted(Path(run).glob("*.raw")) if run is not None else []
+    if not written:
+        raise ValueError(f"the transient ends at {end}, and the run wrote no raw file to read that from")
+    return float(rawfile.signal(rawfile.read(written[0]), "time")[-1]) * 1e6
 
 
 def runs(folder):
@@ -33,7 +44,7 @@ def runs(folder):
         if not log.is_file() or not deck.is_file():
             continue
         wall = log.stat().st_mtime - command.stat().st_mtime
-        yield run.parent.name, run.name, wall, simulated_us(deck.read_text())
+        yield run.parent.name, run.name, wall, simulated_us(deck.read_text(), run)
 
 
 def table(folder):

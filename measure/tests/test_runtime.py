@@ -2,9 +2,11 @@
 
 import os
 
+import numpy as np
 import pytest
 
 from measure import runtime
+from measure.tests.test_rawfile import write_raw
 
 
 def make_run(root, bench, name, deck, wall):
@@ -26,6 +28,20 @@ def test_rate_per_microsecond(tmp_path):
     assert found["por_fast"] == pytest.approx((4, 20.0))
     text = runtime.table(tmp_path)
     assert "| gap | tt | 300 | 10 | 30 |" in text
+
+
+def test_computed_end_is_read_from_the_raw_file(tmp_path):
+    deck = "* frame\n.csparam stop = {40u+11.6u}\n.control\ntran 50p $&stop 0 50p\n.endc\n"
+    make_run(tmp_path, "frame", "tt", deck, 2000)
+    write_raw(tmp_path / "spec" / "frame" / "tt" / "frame.raw", ["time", "v(vdd)"],
+              np.array([[0.0, 1.0], [20e-6, 1.1], [51.6e-6, 1.2]]))
+    assert "| frame | tt | 2000 | 51.6 | 39 |" in runtime.table(tmp_path)
+
+
+def test_computed_end_without_raw_file_fails(tmp_path):
+    make_run(tmp_path, "frame", "tt", "* frame\n.control\ntran 50p $&stop 0 50p\n.endc\n", 2000)
+    with pytest.raises(ValueError):
+        runtime.table(tmp_path)
 
 
 def test_early_stop_has_no_rate(tmp_path):

@@ -47,8 +47,8 @@ Results of the CI run of `signoff run signoff/frontend.toml` on this version (sc
 | Rising slicer edges for one 3 us interrupt, fixed-seed mismatch samples | at least 1, at most 1 |  |  |  |  |  | not measured |
 | Reflection change \|G1-G0\| referred to 300 ohm at -10 dBm (extracted core) | at least 0.6 | 0.85618 |  | fast pin_dbm=-10 | 0.85618 | 0.95503 | met on the schematic |
 | Limiter, reset and slicer power at 1.0 V with the clock running | at most 250 | 160.03 | nW | tt pin_dbm=-12 | 160.03 | 160.03 | met on the schematic |
-| Whole circuit decodes a matching frame and backscatters (1 = yes), typical corner | at least 1 |  |  |  |  |  | not measured |
-| Whole circuit decodes a matching frame and backscatters (1 = yes), every corner | at least 1 |  |  |  |  |  | not measured |
+| Whole circuit decodes a matching frame and backscatters (1 = yes), typical corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Whole circuit decodes a matching frame and backscatters (1 = yes), every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Supply peaks above the settled level after a load step at +5 dBm (ringing) | at most 1 | 0 |  | tt pin_dbm=5 | 0 | 0 | met on the schematic |
 | Cold start at -12 dBm with the 2 uA load: supply rises and reset releases (1 = yes) | at least 1 | 1 |  | tt pin_dbm=-12 | 1 | 1 | met on the schematic |
 | Model DC output against extracted transistors at -12 dBm and 2 uA | at most 5 |  | % |  |  |  | not measured |
@@ -60,7 +60,7 @@ Results of the CI run of `signoff run signoff/frontend.toml` on this version (sc
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Current delivered at 1.0 V from -15 dBm (stretch) | at least 2 | 3.6413 | uA | tt pin_dbm=-15 | 3.6413 | 3.6413 | met on the schematic (stretch) |
 | Efficiency at -10 dBm, output held at 1.0 V (stretch) | at least 12 | 23.268 | % | tt pin_dbm=-10 | 23.268 | 23.268 | met on the schematic (stretch) |
-| Lowest supply over a 101 frame and the reply with the 2 uA load | at least 0.9 |  | V |  |  |  | not measured |
+| Lowest supply over a 101 frame and the reply with the 2 uA load | at least 0.9 | 0.66129 | V | fast | 0.66129 | 1.3057 | missed on the schematic |
 | Lowest supply over one 3 us interrupt with the 2 uA load | at least 0.9 | 0.51023 | V | fast pin_dbm=-12 | 0.51023 | 0.99991 | missed on the schematic |
 | RX high again after the carrier steps from +5 to -12 dBm (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Slicer falling edge after the carrier stops | at most 1400 | 465.01 | ns | slow pin_dbm=5 | 453.9 | 465.01 | met on the schematic |
