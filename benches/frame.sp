@@ -37,8 +37,8 @@ Rclock clock_source clock_in 1k
 Xclock clk clock_in vdd 0 sg13g2_inv_1
 
 * Start from an operating point with the supply held at 1.0 V and the reset's delay node empty.
-* Without uic, .ic holds these nodes only while the operating point is solved, so every other node,
-* the storage cells' inner plates among them, starts consistent with a charged supply.
+* Keep the operating point in the tran: .ic then holds these nodes only while it is solved, so every other
+* node, the storage cells' inner plates among them, starts consistent with a charged supply.
 .ic v(vdd)=1.0 v(xfrontend.xreset.delay)=0
 
 * stop once the last reply edge has come at the latest: 0.3 us of rising delay, then up to 13 clocks
