@@ -1,13 +1,19 @@
 # Tag front end
 
 SHELL := /bin/bash
+
+# the project's Python environment, once .ci/run --setup-only has made it
+ifneq ($(wildcard build/venv/bin/python),)
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+endif
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/frontend.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all test measure-test logic-bench controller-deck frame ci clean
+.PHONY: all test measure-test logic-bench controller-deck frame layout layout-picture ci clean
 
-all: build/cosim/tag_logic.so
+all: build/cosim/tag_logic.so layout
 
 # controller model for d_cosim
 # vlnggen names its library after the first .v file, so the source is copied under that name
@@ -39,6 +45,24 @@ logic-bench:
 	@echo "== running the controller bench"
 	@vvp -n build/logic/tag_logic_tb.vvp
 
+# rectifier core GDS from its Magic script
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/rectifier_core.gds
+
+build/layout/rectifier_core.gds: layout/rectifier_core.tcl
+	@echo "== drawing the rectifier core in Magic"
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/rectifier_core.tcl \
+		< /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -q "wrote rectifier_core.gds" build/layout/magic.log && test -f $@ \
+		|| { tail -20 build/layout/magic.log; echo "Magic wrote no GDS"; exit 1; }
+
+# picture of the drawn core for the documents
+layout-picture: build/layout/rectifier_core.gds
+	$(PYTHON_EXE) layout/render.py build/layout/rectifier_core.gds doc/rectifier_core_layout.png rectifier_core
+
 # measurement tests
 measure-test:
 	$(PYTHON) -m pytest -q measure/tests
@@ -53,6 +77,8 @@ frame: all
 ci: all test
 	@echo "== signoff run $(CONFIG)"
 	signoff run $(CONFIG) -j $(JOBS)
+	@echo "== signoff run signoff/rectifier_core.toml"
+	signoff run signoff/rectifier_core.toml -j $(JOBS)
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 

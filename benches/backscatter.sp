@@ -8,9 +8,9 @@
 Venvelope env 0 pwl(0 0 10n 0 30n 1)
 Xantenna port rfp rfn env antenna amplitude={amplitude}
 
-* front end, its RF current sensed at RFP
+* front end without its reset, its RF current sensed at RFP
 Vsense_chip rfp rfp_chip 0
-Xfrontend rfp_chip rfn vdd 0 clk inhibit mod rx rst_n frontend
+Xfrontend rfp_chip rfn vdd 0 clk inhibit mod rx frontend_without_reset
 
 * supply held at 1.0 V
 Vhold vdd 0 1.0
@@ -35,14 +35,14 @@ Xmod mod mod_in vdd 0 sg13g2_buf_1
 set num_threads=1
 save v(xantenna.open) v(port) v(rfp) v(rfn) i(vsense_chip) i(vhold)
 save v(xfrontend.xrectifier.switch_p) v(xfrontend.xrectifier.switch_n)
-save @c.xfrontend.xrectifier.xccouple_p.c1[i] @c.xfrontend.xrectifier.xccouple_n.c1[i]
 
 * keep the last two clock periods of the open state and 1.3 us of the closed one
-tran 50p 4u 1.1u 50p
+* Step at 12.5 ps: trapezoidal steps warp the frequency that the resonant input sees.
+tran 12.5p 4u 1.1u 12.5p
 
 * write the vectors for measure/backscatter.py
 set wr_singlescale
 set wr_vecnames
-wrdata backscatter.txt v(xantenna.open) v(port) v(rfp) v(rfn) i(vsense_chip) i(vhold) v(xfrontend.xrectifier.switch_p) v(xfrontend.xrectifier.switch_n) @c.xfrontend.xrectifier.xccouple_p.c1[i] @c.xfrontend.xrectifier.xccouple_n.c1[i]
+wrdata backscatter.txt v(xantenna.open) v(port) v(rfp) v(rfn) i(vsense_chip) i(vhold) v(xfrontend.xrectifier.switch_p) v(xfrontend.xrectifier.switch_n)
 .endc
 .end

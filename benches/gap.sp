@@ -7,7 +7,7 @@
 .param amplitude = {2*sqrt(2*10**((pin_dbm-30)/10)*antenna_ohm)}
 Venvelope env 0 pwl(0 1 4.5u 1 4.51u 0 7.5u 0 7.51u 1)
 Xantenna port rfp rfn env antenna amplitude={amplitude}
-Xfrontend rfp rfn vdd 0 clk inhibit mod rx rst_n frontend
+Xfrontend rfp rfn vdd 0 clk inhibit mod rx frontend_without_reset
 
 * 2 uA load
 Rload vdd 0 500k

@@ -8,9 +8,18 @@
 Venvelope env 0 pwl(0 0 10n 0 30n 1)
 Xantenna port rfp rfn env antenna amplitude={amplitude}
 
-* front end, its RF current sensed at RFP
+* front end as blocks, each supply block on its own 1.0 V source so its current is measured alone
+* The storage capacitor is left out: the supply is held.
 Vsense_chip rfp rfp_chip 0
-Xfrontend rfp_chip rfn vdd 0 clk inhibit mod rx rst_n frontend
+* overload gate on VSS, as in the front end
+Xrectifier rfp_chip rfn vdd 0 mod 0 rectifier_core
+Xpads rfp_chip rfn 0 input_pads
+Vlimiter_supply limiter_vdd 0 1.0
+Xlimiter limiter_vdd 0 limiter
+Vreset_supply reset_vdd 0 1.0
+Xreset reset_vdd 0 rst_n por
+Vslicer_supply slicer_vdd 0 1.0
+Xslicer rfp_chip rfn clk inhibit rx slicer_vdd 0 slicer
 
 * supply held at 1.0 V
 Vhold vdd 0 1.0
@@ -28,29 +37,22 @@ Vmod mod_source 0 0
 Rmod mod_source mod_in 1k
 Xmod mod mod_in vdd 0 sg13g2_buf_1
 
-* second limiter, reset and slicer, each on its own 1.0 V source
-Vlimiter_supply limiter_vdd 0 1.0
-Xlimiter_copy limiter_vdd 0 limiter
-Vreset_supply reset_vdd 0 1.0
-Xreset_copy reset_vdd 0 reset_copy por
-Vslicer_supply slicer_vdd 0 1.0
-Xslicer_copy rfp rfn clk inhibit rx_copy slicer_vdd 0 slicer
-
 * start the lower stage near its settled level
 .ic v(rfn)=0.5
 
 .control
 set num_threads=1
 save v(xantenna.open) v(rfp) v(rfn) i(vsense_chip) i(vhold) i(vlimiter_supply) i(vreset_supply) i(vslicer_supply)
-save v(xfrontend.xrectifier.switch_p) v(xfrontend.xrectifier.switch_n)
-save @c.xfrontend.xrectifier.xccouple_p.c1[i] @c.xfrontend.xrectifier.xccouple_n.c1[i]
+save v(xrectifier.switch_p) v(xrectifier.switch_n)
 
 * keep the last 1.1 us, two clock periods after the pump has settled
-tran 50p 2.2u 1.1u 50p
+* Step at 12.5 ps: trapezoidal steps warp the frequency that the resonant input sees, and 25 ps read the
+* current 2.3% low on the drawn core.
+tran 12.5p 2.2u 1.1u 12.5p
 
 * write the vectors for measure/harvest.py
 set wr_singlescale
 set wr_vecnames
-wrdata harvest.txt v(xantenna.open) v(rfp) v(rfn) i(vsense_chip) i(vhold) i(vlimiter_supply) i(vreset_supply) i(vslicer_supply) v(xfrontend.xrectifier.switch_p) v(xfrontend.xrectifier.switch_n) @c.xfrontend.xrectifier.xccouple_p.c1[i] @c.xfrontend.xrectifier.xccouple_n.c1[i]
+wrdata harvest.txt v(xantenna.open) v(rfp) v(rfn) i(vsense_chip) i(vhold) i(vlimiter_supply) i(vreset_supply) i(vslicer_supply) v(xrectifier.switch_p) v(xrectifier.switch_n)
 .endc
 .end

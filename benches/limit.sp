@@ -7,7 +7,7 @@
 .param amplitude = {2*sqrt(2*10**((pin_dbm-30)/10)*antenna_ohm)}
 Venvelope env 0 pwl(0 0 5n 0 15n 1)
 Xantenna port rfp rfn env antenna amplitude={amplitude}
-Xfrontend rfp rfn vdd 0 clk inhibit mod rx rst_n frontend
+Xfrontend rfp rfn vdd 0 clk inhibit mod rx frontend_without_reset
 
 * free supply, 0 to 200 uA load step at 3 us with a 10 ns edge
 * The step waits until the limiter has held the supply for about 1 us.
@@ -28,13 +28,18 @@ Xmod mod low_in vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 set filetype=binary
-save v(vdd) i(vload_sense)
+
+* supply, load and the nodes of every device whose stress measure/limit.py takes
+save v(vdd) i(vload_sense) v(rfn) v(mod)
+save v(xfrontend.xrectifier.pump_low) v(xfrontend.xrectifier.pump_high)
+save v(xfrontend.xrectifier.switch_p) v(xfrontend.xrectifier.switch_n)
+save v(xfrontend.xslicer.clamp) v(xfrontend.xslicer.env)
 tran 50p 5.5u 0 50p
 
 * highest supply over the whole run
 meas tran vdd_max_v max v(vdd)
 
 * vectors for measure/limit.py
-write limit.raw v(vdd) i(vload_sense)
+write limit.raw v(vdd) i(vload_sense) v(rfn) v(mod) v(xfrontend.xrectifier.pump_low) v(xfrontend.xrectifier.pump_high) v(xfrontend.xrectifier.switch_p) v(xfrontend.xrectifier.switch_n) v(xfrontend.xslicer.clamp) v(xfrontend.xslicer.env)
 .endc
 .end

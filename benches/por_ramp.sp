@@ -7,8 +7,9 @@ Vsupply supply 0 pwl(0 0 100u 1.0 150u 1.0 150.1u 0.4 160.1u 0.4 160.2u 1.0 200u
 Rsupply supply vdd 1k
 Csupply vdd 0 10p
 
-* reset with its kit buffer load on the same supply
-Xreset vdd 0 rst_n por
+* reset with its kit buffer load on the same supply, its own current sensed
+Vsense vdd reset_supply 0
+Xreset reset_supply 0 rst_n por
 Xload rst_buffered rst_n vdd 0 sg13g2_buf_1
 
 * RST_N against half the supply
@@ -16,7 +17,7 @@ Brelease released 0 V = v(rst_n) - 0.5 * v(vdd)
 
 .control
 set num_threads=1
-save v(vdd) v(rst_n) v(released)
+save v(vdd) v(rst_n) v(released) i(vsense)
 tran 10n 200u 0 50n
 
 * release on the ramp
@@ -28,5 +29,10 @@ meas tran release_v find v(vdd) at=release_t
 meas tran after_drop min v(released) from=160.4u to=200u
 let reasserted = after_drop lt -0.25
 print reasserted
+
+* power at 1.0 V once released
+meas tran reset_current avg i(vsense) from=120u to=150u
+let reset_nw = reset_current * 1e9
+print reset_nw
 .endc
 .end

@@ -1,9 +1,9 @@
 * Rectifier core
 
-* MIM bottom plates (MINUS) sit on RFP, RFN or VSS, so their loads live in rectifier_core_loads.
+* MIM bottom plates (MINUS) sit on RFP, RFN or VSS; the benches take their capacitance from the extraction.
 * Diodes are 3 um / 0.2 um: at ss 0 C, 0.2 um gave more current than 0.13 or 0.35 um, and wider
 * diodes cost input capacitance for little more current once the inductor is retuned.
-.subckt rectifier_core RFP RFN VDD VSS MOD
+.subckt rectifier_core RFP RFN VDD VSS MOD CLAMP
 
 * lower stage, VSS to RFN
 * pump capacitor, 0.30 pF, about 100 times a diode (2 to 4 fF)
@@ -40,5 +40,10 @@ XMswitch switch_p MOD switch_n VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.
 * Use 1 um length: at 0.13 um their drain-induced leakage at the 1.4 V crest set most of the open branch loss.
 XMleak_p switch_p MOD VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMleak_n switch_n MOD VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* overload device, in parallel with the switch and driven by the limiter
+* As CLAMP rises it detunes the input, so the excess carrier is reflected instead of rectified.
+* 4 um as the switch: fully on it detunes as far as the closed switch does
+XMoverload switch_p CLAMP switch_n VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .ends

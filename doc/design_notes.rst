@@ -15,9 +15,12 @@ flip-flops were replaced by one kit inverter into a 338 fF MIM capacitor with th
 kit buffers by kit inverters.
 
 Gear integration at a 20 ps step read the harvest current 7% low, because its damping takes energy out of the
-high-Q input resonance. Trapezoidal integration at a 50 ps step reads within 2% of the converged value with
-2.4 times fewer points, so every RF bench uses ``method=trap reltol=1e-3`` and a 50 ps step limit
-(rectifier core alone, tt, -12 dBm, supply held at 1.0 V).
+high-Q input resonance. Every bench therefore uses trapezoidal integration (``method=trap reltol=3e-3`` in
+``signoff/frontend.toml``). An earlier version of this note said that a 50 ps step reads within 2% of the
+converged value. That was not so for the whole circuit: ``harvest`` read 12.76 uA at 50 ps against 13.56 uA
+at 10 ps (tt, -12 dBm), because trapezoidal steps warp the frequency that the resonant input sees by about
+tan(x)/x with x = pi f h. ``harvest`` and ``backscatter`` now step at 25 ps, where ``harvest`` reads
+13.51 uA against 13.56 uA at 12.5 ps. ``doc/runtime.rst`` holds the check for every bench.
 
 Rectifier and switch
 --------------------
@@ -86,7 +89,40 @@ never released. It was dropped for the two-threshold detector, whose spread is t
 
 Both lean blocks set their trip with a sum of MOS thresholds, which moves by about +0.3 V at slow and -0.4 V
 at fast: the limiter trips at 1.58 V at slow and clamps near 0.8 V at fast, and the reset releases at 0.545 V
-at fast (``limit`` and ``por_ramp``, 5.5 us and 200 us runs). These stay open.
+at fast (``limit`` and ``por_ramp``, 5.5 us and 200 us runs).
+
+Reset on one threshold and a PTAT offset
+----------------------------------------
+
+A threshold plus a PTAT term that is flat in temperature lands near 0.55 to 0.6 V in this kit, the threshold
+extrapolated to 0 K, so the reset's 0.82 V comes from a PTAT offset of about 0.44 V (three follower stages,
+n Ut ln(150) each) under one PMOS threshold, with a net slope of about +0.5 mV/K. DC sweeps of the detector
+alone showed what that needs.
+
+- Stage devices must sit in weak inversion at a few nA a square and at 0.5 um or longer, or the corners move
+  each stage's step by 10 to 20%. At 1 nA such stages settle in tens of microseconds, so on the 100 us ramp
+  the offset lagged and the detector released early or never. The detector now runs at tens of nA a branch,
+  only while reset is asserted, and its bias is switched off by RST_N.
+- A 0.15/1000 um PMOS reference drove its own drain to -0.64 V on the ramp: at 1 nA its 150 um2 of thin
+  oxide leaks as much through the gate as its channel carries. References are now 0.15/50 um.
+- A follower drawn as one 300 um finger beside a 2 um diode added a width-dependent threshold shift to its step
+  (0.23 against 0.15 V a stage at tt). The followers are now 150 fingers of the diode's width.
+- The 150-finger followers with ``as`` and ``ad`` left at 0 stopped ngspice with "timestep too small" at the
+  release at every corner. Their junction areas are now given.
+- The detector's load, gated from the trigger, coupled 0.2 pF of gate into the detector node as the trigger
+  fell, and the release chattered until ngspice stopped at slow. The load's gate is now on VDD and a small
+  switch at its source turns it off once released.
+- The dip detector's held node emptied into the falling supply through the peak diode's drain junction while
+  its well sat on VDD, and a 37 fF hold capacitor emptied through the dip device before the pull-down let go.
+  The well is now on the held node, the hold capacitor is 0.2 pF and the pull-down is 100 um long.
+
+That reset released at 0.828, 0.849 and 0.800 V (tt, slow, fast) on ``por_ramp`` and at 0.760 to 0.893 V at
+the five crossings, 0.68 to 1.20 us after 1.0 V on ``por_fast``, asserted again after the dip everywhere and
+drew 6.2 nW at tt and 38 nW at fast once released (single-bench runs). It is not in this version: at fast the
+first cut's limiter pulls the charged supply from 1.0 V to 0.51 V within 0.1 us and holds it under 0.7 V for
+microseconds at -12 dBm, so this reset never released in a 2 us ``frame`` run at fast, where the controller
+needs it. It waits for a limiter whose trip stays above 1.0 V at fast; the first cut's reset, which releases
+at 0.545 V at fast, stays.
 
 Lean slicer
 -----------
@@ -132,3 +168,59 @@ operating point, so the decoder arms only about 11.7 us in. The frame starts at 
 
 A controller counter sized by a fixed-width cast wrapped a 32-clock reply to 16 clocks without a warning. Its
 width now follows the protocol's constants.
+
+Limiter with an overload output
+-------------------------------
+
+A limiter that also drives the overload device in the core was designed, and is not in this version.
+
+- The plan's two long-L devices near their zero-temperature-coefficient current, compared against a PMOS
+  reference current, gave DC trips of 1.10 V (fast) to 1.255 V (slow), but the sense node sat behind about
+  1 pF of gate to VDD, jumped to 0.56 V on a +5 dBm cold start and clamped the supply at 0.55 to 0.77 V for
+  microseconds (``limit`` at tt read 0.557 V). Its trip also moved 0.2 to 0.4 V for a 1.5 times change of the
+  reference current, because a two-device string's current rises only slowly with VDD.
+- A start-up-safe fallback (one PMOS diode into a weak sink, an NMOS input against a 1 Mohm pull-up, an
+  inverter to CLAMP, a 1 um shunt) tripped at 0.962 V (fast) to 1.356 V (slow), drew 308 nA at 1.0 V at tt,
+  and raised ``blocks_nw`` to 419 nW, over the 250 nW row.
+- Driving the overload device from the first cut's shunt gate through an inverter left CLAMP between 0 and
+  0.5 V at +5 dBm (the shunt takes the excess first), so RFP still swung 2.5 V peak, and the carrier coupled
+  into the weakly held CLAMP raised the open switch branch's loss at -12 dBm from 0.02 to 1 uW
+  (``harvest``, tt).
+- Long NMOS devices are nearly depletion-mode at ff 70 C (1 nA at 25 mV for 0.15/10 um), and thin-oxide gate
+  leakage is about 0.27 nA/um2 at 1.2 V, which limits how long an nA sink can be.
+
+This version keeps the first cut's limiter and ties the overload device's gate to VSS at the top level; the
+stress rows and the limiter rows stay open.
+
+Slicer with a diode divider
+---------------------------
+
+A slicer with the specification's diode divider, a held and force-refreshed reference and a 1/4 um PMOS input
+pair was designed (55 transistors) and gave one edge each way at tt, slow and fast at -12 dBm, fall and rise
+delays of 8 to 16 ns and 124 to 131 mV of margin. It is not in this version: in ``harvest`` it drew 408 nA at
+1.0 V, which raises ``blocks_nw`` over the 250 nW row, one of six mismatch samples at -12 dBm gave no edge,
+and the +5 to -12 dBm step still did not drive RX low. The cause of the mismatch miss is kickback: each reset
+pulse moved the envelope by -0.15 V and the reference by -0.14 V through the input gates, which carry about
+70% of the reference node's capacitance; equal VSS-referenced capacitors of 150 to 200 fF on both nodes are the
+next step. Its run cost 54 s a simulated microsecond in ``gap`` against 36 s for the first cut's slicer.
+
+Drawn core
+----------
+
+- LVS failed while the leakers' sources reached VSS only through the substrate; metal now runs from each source
+  to the bypass capacitor's bottom plate.
+- The generator's Metal2 gate pads (0.058 um2) broke M2.d, and a 0.15/1 um leaker's gate contact broke M1.b.
+  The diodes are drawn with their gates tied in Metal1, the switch and overload gate pads are grown to
+  0.4 x 0.4 um, the leakers get their own via, and short Metal1 to Metal3 strips are grown past M1.d and M3.d.
+- The Magic cap_cmim generator stops at 30 um by default; the script passes larger limits for the 40 um
+  reservoirs, which the MIM rules allow.
+- Extraction raised the input from 59 to about 74 fF (the pump nodes and switch_p carry 6 to 8 fF each that
+  the estimated wire loads left out), which left the front end off resonance with 66 nH: about 7 uA at tt.
+  The inductor was retuned once at tt to 56 nH (9.7 uA, ``harvest`` at 12.5 ps).
+- Off resonance the trapezoidal warp grows: ``core_dc`` read 6% low at 25 ps against 12.5 ps, and on the tuned
+  front end ``harvest`` read 2.3% low at 25 ps. ``harvest`` and ``backscatter`` step at 12.5 ps, ``core_dc`` at
+  6.25 ps (``doc/runtime.rst``).
+- The extracted core's devices lose their schematic names, so the benches no longer probe the coupling
+  capacitors' currents, and the open switch branch's RF power (0.02 uW on the schematic core) is not measured
+  on the drawn core.
+

@@ -47,8 +47,7 @@ def measure(path):
     figures["gamma_change"] = rf.reflection_change(states[0], states[1])
 
     # open switch branch
-    figures["switch_drain_min_v"], branch = rf.switch_branch(vectors, *open_window)
-    figures["branch_uw"] = branch * 1e6
+    figures["switch_drain_min_v"] = rf.switch_lowest(vectors, *open_window)
     return figures
 
 

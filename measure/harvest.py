@@ -23,8 +23,9 @@ def measure(path):
 
     # DC figures; a bench source's current is positive flowing into it
     figures = {}
-    figures["iout_ua"] = mean("i(vhold)") * 1e6
+    # the blocks sit on their own sources, so what they draw is taken from the delivered current
     block_currents = [-mean(f"i(v{name}_supply)") for name in ("limiter", "reset", "slicer")]
+    figures["iout_ua"] = (mean("i(vhold)") - sum(block_currents)) * 1e6
     figures["blocks_nw"] = HELD_SUPPLY * sum(block_currents) * 1e9
     figures["limiter_na"] = block_currents[0] * 1e9
 
@@ -38,8 +39,7 @@ def measure(path):
     figures["source_amplitude_v"] = abs(source)
 
     # open switch branch
-    figures["switch_drain_min_v"], branch = rf.switch_branch(vectors, t0, t1)
-    figures["branch_uw"] = branch * 1e6
+    figures["switch_drain_min_v"] = rf.switch_lowest(vectors, t0, t1, core="xrectifier")
     return figures
 
 

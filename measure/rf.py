@@ -161,33 +161,11 @@ def input_capacitance(voltage, current, frequency=CARRIER_HZ):
     return (current / voltage).imag / (2 * math.pi * frequency)
 
 
-def absorbed_power(time, voltages, currents, t0, t1):
-    """Return the mean of sum(v*i) over whole periods, currents flowing in at each terminal."""
-    if len(voltages) != len(currents) or not voltages:
-        raise MeasureError("each terminal needs one voltage and one current")
-    total = 0.0
-    for voltage, current in zip(voltages, currents):
-        total += average(time, np.asarray(voltage) * np.asarray(current), t0, t1)
-    return total
-
-
 def phase_degrees(value):
     return math.degrees(cmath.phase(value))
 
 
-def switch_branch(vectors, t0, t1):
-    """Return (lowest switch node voltage, RF power absorbed by the switch branch) over [t0, t1].
-
-    cap_cmim's current flows from its top plate (the switch side) to RFP or RFN, so it is negated
-    to give the current flowing into the branch at each pin.
-    """
+def switch_lowest(vectors, t0, t1, core="xfrontend.xrectifier"):
+    """Lowest voltage of the open switch's two coupled nodes over [t0, t1]; core is the core's instance path."""
     time = column(vectors, "time")
-    lowest = min(extreme(time, column(vectors, f"v(xfrontend.xrectifier.switch_{side})"), t0, t1)
-                 for side in ("p", "n"))
-    power = absorbed_power(
-        time,
-        [column(vectors, "v(rfp)"), column(vectors, "v(rfn)")],
-        [-column(vectors, "@c.xfrontend.xrectifier.xccouple_p.c1[i]"),
-         -column(vectors, "@c.xfrontend.xrectifier.xccouple_n.c1[i]")],
-        t0, t1)
-    return lowest, power
+    return min(extreme(time, column(vectors, f"v({core}.switch_{side})"), t0, t1) for side in ("p", "n"))

@@ -78,3 +78,52 @@ def test_garbled_input_fails(time, values, low, high):
     print("garbled input raises")
     with pytest.raises(edges.EdgeError):
         edges.edges(time, values, low, high)
+
+
+def test_supply_edges_follow_the_supply():
+    print("levels as fractions of the supply")
+    time, values = square([0, 100e-9, 300e-9], [1.32, 0.66, 1.32])
+    supply = np.full_like(time, 1.32)
+    rising, falling = edges.supply_edges(time, values, supply, 0.6, 0.8)
+    assert falling == pytest.approx([100e-9], abs=1.5e-9)
+    assert rising == pytest.approx([300e-9], abs=1.5e-9)
+    assert edges.supply_edges(time, values, supply / 2, 0.6, 0.8) == ([], [])
+
+
+@pytest.mark.parametrize(
+    "supply, low, high",
+    [
+        ([1.0, 1.0, np.nan], 0.6, 0.8),
+        ([1.0, 1.0], 0.6, 0.8),
+        ([1.0, 0.0, 1.0], 0.6, 0.8),
+        ([1.0, 1.0, 1.0], 0.8, 0.6),
+        ([1.0, 1.0, 1.0], 0.0, 0.6),
+    ],
+)
+def test_supply_edges_garbled_input_fails(supply, low, high):
+    print("garbled supply or fractions raise")
+    with pytest.raises(edges.EdgeError):
+        edges.supply_edges([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], supply, low, high)
+
+
+def test_first_crossing_both_directions():
+    print("crossing times of a falling and a rising ramp")
+    time = np.linspace(0.0, 1e-6, 1001)
+    falling = 1.0 - time / 1e-6
+    reference = np.full_like(time, 0.25)
+    assert edges.first_crossing(time, falling, reference, 0.0, -1) == pytest.approx(0.75e-6, abs=1e-12)
+    assert edges.first_crossing(time, 1.0 - falling, reference, 0.0, 1) == pytest.approx(0.25e-6, abs=1e-12)
+    assert edges.first_crossing(time, falling, reference, 0.0, 1) == 0.0
+    assert edges.first_crossing(time, 1.0 - falling, reference, 0.0, -1) == 0.0
+    assert edges.first_crossing(time, falling, reference + 2.0, 0.5e-6, 1) is None
+
+
+def test_first_crossing_bad_input_fails():
+    print("bad direction or start raises")
+    time = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(edges.EdgeError):
+        edges.first_crossing(time, time, time, 0.0, 0)
+    with pytest.raises(edges.EdgeError):
+        edges.first_crossing(time, time, time, 2.0, 1)
+    with pytest.raises(edges.EdgeError):
+        edges.first_crossing(time, time, time[:-1], 0.0, 1)

@@ -11,7 +11,7 @@ CLOSED = -0.6
 
 
 def synthetic(release_at=0.2e-6, frame_at=13.2e-6, pulses=(14.0e-6, 14.6e-6),
-              dip=None, carrier_off=None, level=1.0):
+              dip=None, carrier_off=None, level=1.0, closed=CLOSED):
     coarse = np.arange(0, 11e-6, 10e-9)
     fine = np.arange(11e-6, 16e-6, 1 / (CARRIER * 20))
     time = np.concatenate([coarse, fine])
@@ -26,7 +26,7 @@ def synthetic(release_at=0.2e-6, frame_at=13.2e-6, pulses=(14.0e-6, 14.6e-6),
     modulation = np.zeros_like(time)
     for start in pulses:
         modulation[(time >= start) & (time < start + 0.1e-6)] = 1.0
-    reflection = np.where(modulation > 0.5, CLOSED, IDLE)
+    reflection = np.where(modulation > 0.5, closed, IDLE)
     source = 0.8 * envelope * np.sin(2 * np.pi * CARRIER * time)
     port = source * (1 + reflection) / 2
     return {"time": time, "v(vdd)": supply, "v(rst_n)": reset, "v(mod)": modulation, "v(env)": envelope,
@@ -53,6 +53,13 @@ def test_short_reply_does_not_match():
     assert result["toggles"] == 2
     assert result["bursts"] == 1
     assert result["matched"] == 0
+
+
+def test_burst_threshold():
+    # changes of 0.45 and 0.2 sit either side of the 0.3 threshold, and a factor of 2 either way moves one across
+    assert frame.figures(synthetic(closed=IDLE - 0.45))["bursts"] == 2
+    assert frame.figures(synthetic(closed=IDLE + 0.45))["bursts"] == 2
+    assert frame.figures(synthetic(closed=IDLE - 0.2))["bursts"] == 0
 
 
 def test_lowest_supply():

@@ -115,20 +115,6 @@ def test_efficiency_at_minus_12_dbm():
         rf.efficiency_pct(1e-6, 0.0)
 
 
-def test_absorbed_power_in_and_out_of_phase():
-    print("absorbed power: resistive and reactive terminals")
-    time = uneven_time(0, 20 / F)
-    voltage = np.cos(W * time)
-    resistive = rf.absorbed_power(time, [voltage], [2e-3 * voltage], 0, 20 / F)
-    assert resistive == pytest.approx(1e-3, rel=1e-2)
-    reactive = rf.absorbed_power(time, [voltage], [2e-3 * np.sin(W * time)], 0, 20 / F)
-    assert abs(reactive) < 1e-5
-    delivering = rf.absorbed_power(time, [voltage, voltage], [2e-3 * voltage, -4e-3 * voltage], 0, 20 / F)
-    assert delivering == pytest.approx(-1e-3, rel=1e-2)
-    with pytest.raises(rf.MeasureError):
-        rf.absorbed_power(time, [voltage], [], 0, 20 / F)
-
-
 def test_extreme_picks_lowest_and_highest():
     print("extreme: lowest and highest in both orders")
     time = np.array([0.0, 1.0, 2.0, 3.0])
@@ -174,7 +160,6 @@ def test_harvest_figures(tmp_path, monkeypatch, capsys):
     rfp = 0.5 + 0.8 * np.sin(W * time)
     # chip current of 85 fF in parallel with 20 kohm
     chip = 0.8 * (W * 85e-15 * np.cos(W * time) + np.sin(W * time) / 20e3)
-    branch = 0.8 * np.sin(W * time) / 3.2e6
     columns = {
         "time": time,
         "v(xantenna.open)": 0.5 + 0.389 * np.sin(W * time + 0.3),
@@ -185,22 +170,20 @@ def test_harvest_figures(tmp_path, monkeypatch, capsys):
         "i(vlimiter_supply)": np.full_like(time, -30e-9),
         "i(vreset_supply)": np.full_like(time, -20e-9),
         "i(vslicer_supply)": np.full_like(time, -100e-9) + 1e-6 * np.sin(W * time),
-        "v(xfrontend.xrectifier.switch_p)": 0.55 + 0.8 * np.sin(W * time),
-        "v(xfrontend.xrectifier.switch_n)": np.full_like(time, 0.1),
-        "@c.xfrontend.xrectifier.xccouple_p.c1[i]": -branch,
-        "@c.xfrontend.xrectifier.xccouple_n.c1[i]": np.zeros_like(time),
+        "v(xrectifier.switch_p)": 0.55 + 0.8 * np.sin(W * time),
+        "v(xrectifier.switch_n)": np.full_like(time, 0.1),
     }
     path = tmp_path / "harvest.txt"
     write_table(path, columns)
     figures = harvest.measure(path)
-    assert figures["iout_ua"] == pytest.approx(4.0, rel=1e-2)
+    # the blocks' 150 nA on their own sources come off the 4 uA into the hold source
+    assert figures["iout_ua"] == pytest.approx(3.85, rel=1e-3)
     assert figures["blocks_nw"] == pytest.approx(150, rel=1e-2)
     assert figures["limiter_na"] == pytest.approx(30, rel=1e-2)
     assert figures["rfp_amplitude_v"] == pytest.approx(0.8, rel=2e-3)
     assert figures["source_amplitude_v"] == pytest.approx(0.389, rel=2e-3)
     assert figures["input_ff"] == pytest.approx(85, rel=1e-2)
     assert figures["switch_drain_min_v"] == pytest.approx(-0.25, abs=2e-3)
-    assert figures["branch_uw"] == pytest.approx(0.1, rel=1e-2)
 
     # a missing column fails
     del columns["i(vreset_supply)"]
@@ -230,8 +213,6 @@ def test_backscatter_figures(tmp_path):
         "i(vhold)": np.where(closed, 2e-6, 10e-6),
         "v(xfrontend.xrectifier.switch_p)": np.where(closed, -0.6, -0.2) + 0.01 * np.sin(W * time),
         "v(xfrontend.xrectifier.switch_n)": np.full_like(time, -0.1),
-        "@c.xfrontend.xrectifier.xccouple_p.c1[i]": -0.9 * np.sin(W * time) / 8.1e6,
-        "@c.xfrontend.xrectifier.xccouple_n.c1[i]": np.zeros_like(time),
     }
     path = tmp_path / "backscatter.txt"
     write_table(path, columns)
@@ -244,7 +225,6 @@ def test_backscatter_figures(tmp_path):
     assert figures["gamma_closed"] == pytest.approx(abs(gamma_closed), rel=1e-2)
     assert figures["gamma_change"] == pytest.approx(1.36, abs=0.01)
     assert figures["switch_drain_min_v"] == pytest.approx(-0.21, abs=2e-3)
-    assert figures["branch_uw"] == pytest.approx(0.05, rel=1e-2)
 
     # a run that stops before the closed window fails
     keep = time < 2.5e-6
@@ -253,24 +233,21 @@ def test_backscatter_figures(tmp_path):
         backscatter.measure(path)
 
 
-def test_switch_branch_power_and_lowest_node():
+def test_switch_lowest_node():
     time = np.linspace(0, 40 / rf.CARRIER_HZ, 40 * 64 + 1)
     wave = np.sin(2 * np.pi * rf.CARRIER_HZ * time)
     vectors = {
         "time": time,
-        "v(rfp)": 0.5 * wave,
-        "v(rfn)": np.zeros_like(time),
-        # negated cap_cmim currents: 0.5 V across 1 kohm flows into the branch at RFP
-        "@c.xfrontend.xrectifier.xccouple_p.c1[i]": -0.5 * wave / 1e3,
-        "@c.xfrontend.xrectifier.xccouple_n.c1[i]": np.zeros_like(time),
         "v(xfrontend.xrectifier.switch_p)": -0.2 + 0.1 * wave,
         "v(xfrontend.xrectifier.switch_n)": -0.1 + 0.1 * wave,
     }
-    lowest, power = rf.switch_branch(vectors, 0, time[-1])
-    assert lowest == pytest.approx(-0.3, abs=1e-3)
-    assert power == pytest.approx(0.5 ** 2 / 2 / 1e3, rel=1e-3)
-    vectors["@c.xfrontend.xrectifier.xccouple_p.c1[i]"] *= -1
-    assert rf.switch_branch(vectors, 0, time[-1])[1] == pytest.approx(-0.5 ** 2 / 2 / 1e3, rel=1e-3)
+    assert rf.switch_lowest(vectors, 0, time[-1]) == pytest.approx(-0.3, abs=1e-3)
+    # the lower of the two nodes counts, whichever it is
+    vectors["v(xfrontend.xrectifier.switch_p)"], vectors["v(xfrontend.xrectifier.switch_n)"] = (
+        vectors["v(xfrontend.xrectifier.switch_n)"], vectors["v(xfrontend.xrectifier.switch_p)"])
+    assert rf.switch_lowest(vectors, 0, time[-1]) == pytest.approx(-0.3, abs=1e-3)
+    assert rf.switch_lowest({"time": time, "v(xrectifier.switch_p)": 0.1 * wave,
+                             "v(xrectifier.switch_n)": 0.2 * wave}, 0, time[-1], core="xrectifier") == pytest.approx(-0.2, abs=1e-3)
     del vectors["v(xfrontend.xrectifier.switch_n)"]
     with pytest.raises(rf.MeasureError):
-        rf.switch_branch(vectors, 0, time[-1])
+        rf.switch_lowest(vectors, 0, time[-1])

@@ -33,6 +33,16 @@ def test_reset_following_a_low_supply_is_no_release():
     assert result["started"] == 0
 
 
+def test_release_fraction():
+    # RST_N at 0.4 and 0.6 of the supply sit either side of the half-supply level
+    waves = ramp(25e-6)
+    waves["v(rst_n)"] = 0.4 * waves["v(rst_n)"]
+    assert startup.figures(waves)["started"] == 0
+    waves = ramp(25e-6)
+    waves["v(rst_n)"] = 0.6 * waves["v(rst_n)"]
+    assert startup.figures(waves)["started"] == 1
+
+
 def test_missing_reset_vector_fails():
     waves = ramp(25e-6)
     del waves["v(rst_n)"]

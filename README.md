@@ -72,7 +72,7 @@ kit under `$PDK_ROOT`), together with `signoff`, the project's sign-off tool, wh
 last line of `signoff run`, SIGNOFF PASS, is signed off. On a fresh machine, run the main job, the frame bench at
 the typical corner, which writes `build/frame/frame.png`:
 
-    bash .ci/run --setup-only && PATH=$PWD/build/venv/bin:$PATH make frame
+    bash .ci/run --setup-only && make frame
 
 The frame run takes about 35 to 40 minutes of one core (`doc/runtime.rst`). It prints whether the frame
 matched, the reply's MOD edges and reflection bursts, and the lowest supply after the frame starts.
