@@ -111,3 +111,41 @@ conditions: it released at 0.760 to 0.893 V (tt 0.828, slow 0.849, fast 0.800 V)
 on the fast ramp, asserted again after the drop everywhere and drew 1.7 to 38 nW once released. It is not in
 this version, because at fast the limiter holds the supply at 0.51 to 0.7 V for the first microseconds at
 -12 dBm, where that reset never releases (a 2 us ``frame`` run at fast).
+
+Rectifier core
+--------------
+
+``core_dc`` (the extracted core alone behind the antenna and the series inductor, output held at 1.0 V,
+-12 dBm, 6.25 ps step), run with the inductor at 66 nH, before it was retuned to 56 nH on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14
+
+   * - Corner
+     - Delivered current (uA)
+   * - tt
+     - 10.09
+   * - slow
+     - 8.01
+   * - fast
+     - 12.54
+   * - ss70
+     - 8.67
+   * - ff0
+     - 11.74
+   * - ff70low
+     - 12.54
+   * - ssbcs
+     - 8.03
+   * - ffwcs
+     - 12.52
+
+The specification asks for 2 uA. ff70low equals fast, because the bench holds the supply at 1.0 V.
+
+Limiter and slicer
+------------------
+
+``limit`` was run at ss70 and ff0 on a limiter redesign that is not in this version (1.284 and 1.067 V at
++5 dBm). On this version's limiter and slicer the crossings were not run, and the item stays in
+``signoff/pending``.

@@ -19,15 +19,17 @@ or run covers it now.
      - The pad, the pump capacitors' bottom plates and the switch branch used up the input capacitance before
        any diode was counted, so the series inductor could step RFP up only 1.6 times.
      - blocking
-     - Pump capacitors sized for ripple, bottom plates carried as wire loads, 85 fF budget on the whole input,
-       one inductor tuned at tt.
-     - ``harvest`` prints ``rfp_amplitude_v`` and ``input_ff`` at every corner.
+     - Pump capacitors sized for ripple, 85 fF budget on the whole input, one inductor tuned at tt, tuned again
+       (56 nH) on the extracted core once it was drawn.
+     - ``harvest`` prints ``rfp_amplitude_v`` and ``input_ff`` at every corner on the extracted core;
+       ``core_dc`` in ``signoff/rectifier_core.toml``.
    * - R2
      - The AC-coupled switch conducted on every negative peak while open, and rppd bias resistors cost about
        1.4 uW.
      - major
      - Minimum-size MOS leakers hold the switch's coupled nodes, coupling capacitors of 0.3 pF or more.
-     - ``harvest`` and ``backscatter`` print ``switch_drain_min_v`` and ``branch_uw``.
+     - ``harvest`` and ``backscatter`` print ``switch_drain_min_v``. The branch's RF power was measured on the
+       schematic core (0.02 uW); on the extracted core its capacitors lose their names and it is not printed.
    * - R3
      - The storage capacitor was sized for one interrupt, and a 50% reply left the supply inside the reset's
        release band.
@@ -82,6 +84,60 @@ or run covers it now.
        periods); the run stops once the last reply edge can have come, 51.6 us in.
      - ``frame`` at every corner in CI (rows ``frame_tt``, ``frame`` and ``frame_supply``), run times in
        ``doc/runtime.rst``.
+   * - R11
+     - The limiter's shunt is a PMOS on a sum of four thresholds: 100 uA of sink at 0.79 V at ff 70 C and at
+       1.57 V at ss 0 C, so at fast it sinks 6 mA at the held 1.0 V.
+     - blocking
+     - Not fixed in this version. Two redesigns (the plan's zero-TC pair into a current comparison, and a
+       start-up-safe PMOS-plus-NMOS sense) missed the trip window or the idle and start-up budgets
+       (``doc/design_notes.rst``); the first cut stays.
+     - ``limit``, ``harvest`` and ``gap`` at every corner; rows ``harvest``, ``efficiency``, ``limiter``,
+       ``gap_supply`` and ``frame_supply`` stay in ``signoff/pending``.
+   * - R12
+     - At +5 dBm the devices on RFP see more than the kit allows: 2.6 V gate to drain on the open switch.
+     - blocking
+     - The overload NMOS is drawn in the core across the switch's coupled nodes. No limiter drives it yet, so
+       its gate is tied to VSS and the stress stays.
+     - ``limit`` prints ``gate_stress_v``, ``drain_stress_v`` and ``junction_forward_v`` over the settled clamp,
+       and the same over the cold start, held by the rows ``gate_stress``, ``drain_stress`` and
+       ``junction_forward`` (open, 2.6, 2.6 and 0.56 V at tt).
+   * - R13
+     - The reset releases on a PMOS plus an NMOS threshold, from 0.545 V (ff 70 C) to 0.934 V (ss 0 C).
+     - major
+     - A reset on one PMOS threshold and a three-stage PTAT offset was built and released at 0.76 to 0.89 V at
+       every corner and crossing, but the first cut's limiter holds the supply under 0.7 V at fast, where it
+       would never release, so the first cut's reset stays until the limiter is fixed.
+     - ``por_ramp`` and ``por_fast`` at every corner, the crossings in ``doc/corners.rst``; row
+       ``por_release`` in ``signoff/pending``.
+   * - R14
+     - The slicer's reference is an rppd divider that ends about 30 mV above the envelope, and the comparator
+       has about 24 mV of built-in offset and 33 mV of mismatch sigma.
+     - major
+     - A diode-divider slicer with a held and force-refreshed reference was built and gave 124 to 131 mV of
+       margin, but it drew 408 nW and still missed one of six mismatch samples, so it is not in this version.
+       ``gap`` now prints ``margin_mv`` and the analog delays, held by ``gap_fall_delay`` (500 ns) and
+       ``gap_rise_delay`` (300 ns).
+     - ``gap`` at every corner and in six mismatch samples at -12 and +5 dBm, ``gap_step``; rows
+       ``gap_falling_mismatch``, ``gap_rising_mismatch``, ``gap_step_recovery`` and the part ``slicer_divider``
+       in ``signoff/pending``.
+   * - R15
+     - Measurements that could print a wrong figure: ``gap.vdd_min_v`` was the starting value, fixed RX levels
+       missed a dip to mid-supply at 1.32 V, a missing edge raised an error, and a factor of 2 in several
+       thresholds passed the tests.
+     - major
+     - The supply's lowest point is taken from the carrier stop on; RX edges are counted at 0.6 and 0.8 of the
+       supply; a missing edge prints 0; ``gap_step`` asks RX to drop and come back. Tests use unequal counts
+       in both orders, a dip to mid-supply at 1.32 V, and a factor of 2 either way in the burst threshold, the
+       release fraction, the limit bench's step and settling windows and the gap thresholds.
+     - ``make measure-test``.
+   * - R16
+     - At a 50 ps step the harvest current read 6% low, and the notes claimed 2% with a ``reltol`` the
+       configuration does not set.
+     - major
+     - ``harvest`` and ``backscatter`` step at 12.5 ps (within 0.5% of 6.25 ps on the tuned extracted core),
+       ``core_dc`` at 6.25 ps; the notes now say what was measured.
+     - The step check in ``doc/runtime.rst``: ``gap`` and ``limit`` were also run at 25 ps at tt; ``gap_step``,
+       ``startup`` and ``frame`` were not run at half their step.
    * - R17
      - The logic bench could not fail CI, and the reset test could not see an output that reset leaves unknown.
      - major
@@ -93,22 +149,48 @@ or run covers it now.
      - minor
      - The comment now gives the measured 0.70 uA at 1.0 V, and the load stays in the frame bench's supply.
      - ``make controller-deck`` prints ``clock_load_nw``; ``frame.vdd_min_v``.
+   * - R19
+     - The frame's supply budget of 3 uA at the worst corner missed the five interrupts, which leave the load on
+       the storage capacitor for half the frame.
+     - blocking
+     - Delivered current budgeted at 6 uA at the worst corner. The extracted core delivers 9.9 uA at tt; at fast
+       the limiter, not the harvest, sets the supply.
+     - ``frame.vdd_min_v`` at every corner (row ``frame_supply``, open at fast).
+   * - R20
+     - A zero-TC string at the trip passes about 0.43 uA at 1.0 V, against a 50 nA idle budget, and a string
+       small enough for 50 nA is too slow to move the overload gate.
+     - major
+     - Not fixed: the limiter of this version is the first cut, 49.5 nA at 1.0 V at tt; the redesigns drew
+       148 to 308 nA at tt.
+     - ``harvest`` prints ``limiter_na``; row ``blocks_power``.
+   * - R21
+     - The overload path acts only once VDD reaches the trip, so a +5 dBm cold start sees the full swing.
+     - major
+     - Stated, not bounded: ``limit`` prints the cold-start figures (2.6 V gate and drain at tt) and the
+       datasheet gives them.
+     - ``limit``'s ``startup_gate_stress_v``, ``startup_drain_stress_v`` and ``startup_junction_forward_v``.
    * - R22
      - The run counter read one more than the high samples at the decision, and one clock phase was checked.
      - major
      - The counter counts high samples only; a 1 is 7 samples or more. The logic bench sweeps eight clock
        phases with the slicer's delays at both ends of their budgets (0 and 0.5 us falling, 0 and 0.3 us
        rising).
-     - ``make logic-bench``. The ``gap`` bench does not yet print the analog delays that these budgets bound
-       (carrier edge to envelope crossing); its ``fall_delay_ns`` runs to the RX edge.
+     - ``make logic-bench``; ``gap`` prints the analog delays (rows ``gap_fall_delay`` and
+       ``gap_rise_delay``).
+   * - R23
+     - The 1% step rule for RF figures was argued, not shown.
+     - minor
+     - ``harvest`` and ``backscatter`` were run at 25, 12.5 and 6.25 ps on the tuned extracted core, and
+       ``core_dc`` at 6.25 and 3.125 ps.
+     - The step check in ``doc/runtime.rst``.
    * - S1
      - After a strong field drops to -12 dBm, the envelope falls below the held reference, RX stays low, and
        the reference is never updated again.
      - major
      - The reference is no longer frozen while RX is low: a sampled rppd divider refreshes it every clock, so
        it follows a falling envelope by itself. The transfer timer of the plan is not needed.
-     - ``gap_step`` (row ``gap_step_recovery``). Its step does not yet drive RX low, so the recovery is not
-       exercised; this stays on the open list.
+     - ``gap_step`` (row ``gap_step_recovery``), which now asks RX to drop and come back. The step never drives
+       RX low with this reference, so the row reads 0 and stays in ``signoff/pending``.
    * - S2
      - The controller matched at the fifth interrupt and replied while the carrier was still off, so the first
        subcarrier burst was never reflected.
