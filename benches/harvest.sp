@@ -11,11 +11,11 @@ Xantenna port rfp rfn env antenna amplitude={amplitude}
 * front end as blocks, each supply block on its own 1.0 V source so its current is measured alone
 * The storage capacitor is left out: the supply is held.
 Vsense_chip rfp rfp_chip 0
-* overload gate on VSS, as in the front end
-Xrectifier rfp_chip rfn vdd 0 mod 0 rectifier_core
+* overload gate on the limiter's CLAMP, as in the front end
+Xrectifier rfp_chip rfn vdd 0 mod clamp rectifier_core
 Xpads rfp_chip rfn 0 input_pads
 Vlimiter_supply limiter_vdd 0 1.0
-Xlimiter limiter_vdd 0 limiter
+Xlimiter limiter_vdd 0 clamp limiter
 Vreset_supply reset_vdd 0 1.0
 Xreset reset_vdd 0 rst_n por
 Vslicer_supply slicer_vdd 0 1.0

@@ -32,7 +32,7 @@ set filetype=binary
 * supply, load and the nodes of every device whose stress measure/limit.py takes
 save v(vdd) i(vload_sense) v(rfn) v(mod)
 save v(xfrontend.xrectifier.pump_low) v(xfrontend.xrectifier.pump_high)
-save v(xfrontend.xrectifier.switch_p) v(xfrontend.xrectifier.switch_n)
+save v(xfrontend.xrectifier.switch_p) v(xfrontend.xrectifier.switch_n) v(xfrontend.clamp)
 save v(xfrontend.xslicer.clamp) v(xfrontend.xslicer.env)
 tran 50p 5.5u 0 50p
 
@@ -40,6 +40,6 @@ tran 50p 5.5u 0 50p
 meas tran vdd_max_v max v(vdd)
 
 * vectors for measure/limit.py
-write limit.raw v(vdd) i(vload_sense) v(rfn) v(mod) v(xfrontend.xrectifier.pump_low) v(xfrontend.xrectifier.pump_high) v(xfrontend.xrectifier.switch_p) v(xfrontend.xrectifier.switch_n) v(xfrontend.xslicer.clamp) v(xfrontend.xslicer.env)
+write limit.raw v(vdd) i(vload_sense) v(rfn) v(mod) v(xfrontend.xrectifier.pump_low) v(xfrontend.xrectifier.pump_high) v(xfrontend.xrectifier.switch_p) v(xfrontend.xrectifier.switch_n) v(xfrontend.clamp) v(xfrontend.xslicer.clamp) v(xfrontend.xslicer.env)
 .endc
 .end

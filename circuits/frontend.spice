@@ -9,10 +9,10 @@ Xreset VDD VSS RST_N por
 .subckt frontend_without_reset RFP RFN VDD VSS CLK INHIBIT MOD RX
 
 * blocks
-* The limiter has no output for the overload device yet, so its gate (CLAMP) is tied to VSS here.
-Xrectifier RFP RFN VDD VSS MOD VSS rectifier_core
+* the limiter's CLAMP drives the core's overload device
+Xrectifier RFP RFN VDD VSS MOD CLAMP rectifier_core
 Xstorage VDD VSS storage_cap
-Xlimiter VDD VSS limiter
+Xlimiter VDD VSS CLAMP limiter
 Xslicer RFP RFN CLK INHIBIT RX VDD VSS slicer
 Xpads RFP RFN VSS input_pads
 

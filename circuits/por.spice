@@ -2,26 +2,62 @@
 
 .subckt por VDD VSS RST_N
 
-* detector: a PMOS and an NMOS diode in series conduct once VDD passes both thresholds
-* long narrow units: a few nA at 1.0 V
-XMstring_p string string VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMstring_n string string VSS VSS sg13_lv_nmos w=0.15u l=200u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* mirrors the string current about 110 times
-XMsense detect string VSS VSS sg13_lv_nmos w=1.6u l=20u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-* Gate the load from RST_N: it holds the detector in reset until released, then turns off,
-* which gives hysteresis and leaves no static load current.
-XMload detect RST_N VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* detector: one PMOS threshold above a three-stage PTAT offset
+* Bias it only while reset is asserted: its branches run at tens of nA so that it follows a 100 us ramp, and
+* it costs nothing once released. The dip detector below re-arms it.
+* reference, about 35 nA at 0.82 V while RST_N is low
+XMreference reference RST_N VDD VDD sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMmirror reference reference VSS VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* current-starved delay, about 2 us to the trigger
-* long: about 170 nA into the delay capacitor at 1.0 V
-XMcharge delay detect VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* clears the delay node in reset
-XMclear delay detect VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* PTAT stages: a diode and a follower of 150 fingers like it at the same current, n Ut ln(150) each
+* 0.5 um: long enough for weak inversion to hold at every corner, short enough to settle in microseconds
+* Draw the followers as fingers of the diode's width: a single wide finger adds a narrow-width threshold
+* shift that the corners move. Keep their gate area near 75 um2, because thin-oxide gate leakage of much
+* larger devices eats the bias.
+XMfeed1 stage1 RST_N VDD VDD sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMdiode1 stage1 stage1 VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfollower1 VDD stage1 offset1 VSS sg13_lv_nmos w=150u l=0.5u ng=150 as=26p ad=26p ps=54u pd=54u
+* two units: the follower's own and the next diode's
+XMsink1 offset1 reference VSS VSS sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMfeed2 stage2 RST_N VDD VDD sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMdiode2 stage2 stage2 offset1 VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfollower2 VDD stage2 offset2 VSS sg13_lv_nmos w=150u l=0.5u ng=150 as=26p ad=26p ps=54u pd=54u
+XMsink2 offset2 reference VSS VSS sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMfeed3 stage3 RST_N VDD VDD sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMdiode3 stage3 stage3 offset2 VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMfollower3 VDD stage3 offset3 VSS sg13_lv_nmos w=150u l=0.5u ng=150 as=26p ad=26p ps=54u pd=54u
+XMsink3 offset3 reference VSS VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* threshold device, about 100 nA against the load at the trip
+XMthreshold detect offset3 VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* load, a long NMOS in strong inversion; its spread moves the trip by n Ut ln(ratio) only
+* Switch it off at its source once released: with its own gate on the trigger, its 0.2 pF coupled the
+* falling trigger into the detector and the release chattered.
+XMload detect VDD load_source VSS sg13_lv_nmos w=0.15u l=100u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMload_switch load_source trigger VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* holds the detector's output once released, which gives the hysteresis
+XMhold detect trigger VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMgood_p good_b detect VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMgood_n good_b detect VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* current-starved delay, about 0.7 us from detection to release at 1.0 V
+* long: about 85 nA into the delay capacitor
+XMcharge delay good_b VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* clears the delay node while the supply is below the trip
+XMclear delay good_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCdelay delay VSS cap_cmim w=8u l=8u
 
-* Schmitt trigger
-* Size the PMOS pair strong: the falling threshold must lie above the 0.4 V that the delay
-* node keeps through a supply dip, so the reset asserts again.
+* dip detector: a held copy of the supply turns a PMOS on once VDD falls a threshold below it
+* Tie the peak diode's well to the held node, so its drain junction stays reverse-biased while VDD falls.
+XMpeak held held VDD held sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 0.2 pF: outlasts the pull-down while VDD is still falling
+XChold held VSS cap_cmim w=12u l=12u
+XMdip dip VDD held held sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* weak pull-down, against the dip device's leakage only
+XMdip_pull dip VDD VSS VSS sg13_lv_nmos w=0.15u l=100u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMdip_clear delay dip VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Schmitt trigger, PMOS pair strong for a high falling threshold
 XMtrigger_p1 trigger_p delay VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMtrigger_p2 trigger delay trigger_p VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMtrigger_n2 trigger delay trigger_n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -31,12 +67,13 @@ XMtrigger_pfb trigger_p trigger VSS VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p
 XMtrigger_nfb trigger_n trigger VDD VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * output
-* drives the controller reset, a kit buffer and the detector load
+* drives the controller reset, a kit buffer and the detector's bias
 XMout_p RST_N trigger VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMout_n RST_N trigger VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * wire loads
-Cwire_string string VSS 2f
+Cwire_reference reference VSS 2f
+Cwire_offset3 offset3 VSS 2f
 Cwire_detect detect VSS 2f
 Cwire_delay delay VSS 2f
 Cwire_trigger trigger VSS 2f

@@ -57,8 +57,8 @@ plate with the switch's RFP-side coupling capacitor, each stage's diode pair sta
 and its reservoir, and the lower stage mirrors the upper one. ``make layout`` draws it and ``make
 layout-picture`` renders this picture (generated, not edited). ``signoff run signoff/rectifier_core.toml``
 finds no DRC error, an LVS match, and the core alone delivers 10.6 uA at 1.0 V from -12 dBm at tt
-(``core_dc``). The overload device is drawn beside the switch, with its gate on the port CLAMP, which the top
-level ties to VSS until the limiter drives it.
+(``core_dc``). The overload device is drawn beside the switch, with its gate on the port CLAMP, which the
+limiter drives.
 
 Results
 -------
@@ -156,20 +156,21 @@ Overload and start-up stress
 ----------------------------
 
 At +5 dBm the devices on RFP see more than the kit's process specification allows (section 2: 1.65 V on a
-thin gate, 2.0 V the least drain breakdown). In ``limit`` the largest gate-to-drain and drain-to-source
-voltage is 2.61 V at tt, 2.81 V at slow and 2.31 V at fast over the settled clamp, and 2.61, 2.81 and 2.30 V
-over the cold start; junctions are forward-biased by up to 0.64 V settled and 0.96 V at the start. The overload
-device that would detune the input is drawn in the core, but no limiter drives it yet, so these figures are
-stated here and the rows stay open.
+thin gate, 2.0 V the least drain breakdown). In ``limit`` the largest gate-to-drain voltage is 2.46 V at tt,
+2.52 V at slow and 2.16 V at fast over the settled clamp (the switch), drain to source 2.46, 2.52 and 2.17 V,
+and 2.54, 2.67 and 2.28 V over the cold start; junctions are forward-biased by up to 0.63 V settled and 0.96 V
+at the start. The limiter drives the overload device in the core through CLAMP, but CLAMP settles at about
+0.55 to 0.6 V, because the shunt on VDD takes the excess first, so the input stays nearly matched. These
+figures are from the front end's sign-off run on this version; they are stated here and the rows stay open.
 
 Known limits of this version
 ----------------------------
 
-The limiter and the reset set their thresholds with sums of MOS thresholds, which spread by about +0.3 V at
-slow and -0.4 V at fast. At fast the limiter clamps the supply near 0.8 V and sinks milliamperes at the held
-1.0 V, which breaks every row that needs 1.0 V there; at slow it lets the supply reach 1.58 V at +5 dBm. The
-whole circuit still decodes a matching frame and replies at every corner, but at fast it does so on a supply
-that falls to 0.66 V. The slicer's reference ends only about 25 mV above the envelope after a 3 us interrupt at
--12 dBm, which is not enough against comparator offset in two of six mismatch samples, and a step from +5 to
--12 dBm never drives RX low. Redesigns of the limiter, the reset and the slicer that fix parts of this are
-recorded in ``doc/design_notes.rst``; the rows stand in ``signoff/pending`` with their figures.
+The limiter trips where the supply exceeds a PTAT reference by two PMOS drops, which holds its DC trip within
+about 0.13 V over process and temperature. Its reference follows a fast supply rise only through a capacitive
+divider, so from a +5 dBm cold start the supply overshoots to 1.375 V at slow, and at fast it stays under
+0.9 V for about 4 us before it settles near 0.97 V. The shunt releases in about 0.4 us, not the plan's 50 ns.
+The slicer's reference ends only about 25 mV above the envelope after a 3 us interrupt at -12 dBm, which is
+not enough against comparator offset in two of six mismatch samples, and a step from +5 to -12 dBm never
+drives RX low. Redesigns of the limiter and the slicer are recorded in ``doc/design_notes.rst``; the rows
+stand in ``signoff/pending`` with their figures.

@@ -188,9 +188,58 @@ A limiter that also drives the overload device in the core was designed, and is 
   (``harvest``, tt).
 - Long NMOS devices are nearly depletion-mode at ff 70 C (1 nA at 25 mV for 0.15/10 um), and thin-oxide gate
   leakage is about 0.27 nA/um2 at 1.2 V, which limits how long an nA sink can be.
+- A bandgap sense (branch work-limiter-bandgap): a 1:8 npn13G2 pair with both bases on VDD over 2 and
+  10.6 Mohm of rhigh balances where VDD = Vbe + 2 (Rtail/Rdelta) Ut ln 8. Alone on a swept supply it balanced
+  at 1.125 to 1.153 V over tt, slow, fast, ss 70 C and ff 0 C, and with a class-AB current chain into an NMOS
+  shunt it drew 40 nA at 1.0 V at tt and 306 nA at fast, with 1 uA of shunt at 1.145 to 1.212 V. It failed in
+  ``limit`` (scratch runs, tt, slow, fast), for three reasons:
 
-This version keeps the first cut's limiter and ties the overload device's gate to VSS at the top level; the
-stress rows and the limiter rows stay open.
+  - The pair's differential current changes by only about 0.5/Rtail, about 50 nA/V at 40 nA of idle, so the
+    chain needs a current gain near 1e5. Its nanoampere nodes are slow, and the leakage of each stage is
+    multiplied by the ones after it (5.3 uA at 1.0 V at fast in one sizing).
+  - Once both collector currents vanish at a low supply, the comparison node keeps its charge. The chain
+    then stays on and holds the supply near 0.7 V for microseconds, so the supply relaxed between 0.7 and
+    1.4 V (1.38 V at tt, 1.53 V at slow).
+  - The resistors' 0.2 pF of plate capacitance holds the emitters back on a fast ramp. The single emitter
+    then takes the charging current, and the ramp reads as an overvoltage: clamped at 0.5 V from cold.
+    Drawing the resistors over an n-well on VDD overcorrects: the sense goes blind and the supply reached
+    2.63 V at tt.
+
+  A sense with more current (a smaller Rtail) or one that compares voltages at a higher gain is the next
+  step. An idle budget of 50 nA leaves too little of either.
+
+Limiter on a PTAT reference
+---------------------------
+
+The limiter of this version trips where VDD exceeds a PTAT reference by two PMOS source-gate drops. The
+reference is a four-stage ladder like the reset's (an NMOS diode and a follower of 150 fingers, n Ut ln 150 a
+stage) at about 1.7 nA a unit. Its rise with temperature cancels the drops' fall, and its steps grow at ff
+where the drops shrink. In DC, with the limiter alone on a swept supply, it takes 10 uA of shunt at 1.103 V
+(fast) to 1.230 V (slow) and 1 mA at 1.232 to 1.291 V over tt, slow, fast, ss 70 C and ff 0 C. It idles at
+45 nA at tt and 362 nA at fast. The sense current flows into 2.9 Mohm on CLAMP, which drives both the NMOS
+shunt and the core's overload device. Failures met on the way:
+
+- Mirrors 10 um long (about 1 pF of gate) held the ladder off for tens of microseconds after a supply dip;
+  they are 0.5/2 um.
+- With their wells on VDD the two sense PMOS picked up body effect and the trip rose by about 0.1 V; each sits
+  in its own well.
+- One 40 um finger carried about a third of the current of the same W/L in 2 um fingers; the sense devices
+  are drawn in 2 um fingers.
+- The shunt leaked 0.36 uA at 1.0 V at fast with L = 0.25 um and 0.69 uA with 0.5 um; 0.13 um leaks least.
+- A 32/1 um input carried the reference up with VDD through its gate capacitance, and the supply overshot to
+  1.48 V at tt. A 0.15 pF capacitor from the reference to VSS cured that but left the ladder too slow: VDD
+  stayed at 0.84 V for more than 5 us. Coupling capacitors on the stages made the reference ratchet up to
+  1.1 V, because the ladder's nodes rise fast and fall at about 1 nA.
+- The ladder follows a fast supply step only at nanoamperes, so a capacitive divider (96 fF from VDD, 54 fF to
+  VSS) carries the reference about half way with VDD. One ratio fits every corner only roughly, because the
+  reference's own level differs by corner: at +5 dBm from cold the supply overshoots to 1.375 V at slow, and
+  at fast it stays under 0.9 V for about 4 us before it settles at 0.97 V (``limit``, single-bench runs).
+- The shunt releases in 0.35 to 0.41 us (the sense current falling to 10% after VDD drops from 1.25 or 1.3 to
+  1.1 V), against the plan's 50 ns, and CLAMP settles at 0.55 to 0.6 V at +5 dBm, because the shunt takes the
+  excess first; the overload device only partly detunes the input, and the stress rows stay open.
+- Boosting the ladder from CLAMP, so that it runs at microamperes only while clamping, held the slow start at
+  1.287 V in a crude block test, but latched at fast and ff 0 C in DC: a boosted ladder lowers the reference,
+  which raises CLAMP and boosts it more. A bounded boost is the next step.
 
 Slicer with a diode divider
 ---------------------------
@@ -203,6 +252,31 @@ and the +5 to -12 dBm step still did not drive RX low. The cause of the mismatch
 pulse moved the envelope by -0.15 V and the reference by -0.14 V through the input gates, which carry about
 70% of the reference node's capacitance; equal VSS-referenced capacitors of 150 to 200 fF on both nodes are the
 next step. Its run cost 54 s a simulated microsecond in ``gap`` against 36 s for the first cut's slicer.
+
+A second diode-divider slicer (branch work-slicer2, 56 transistors) took that step. Its latch has a starved
+tail (0.15/3 um) so that 1/1 um inputs stay in weak inversion, both inputs carry an equal 50 fF, the
+comparator resets while CLK is low and decides on its rising edge, and the recovery timer snaps to VDD. It
+drew 51.7 nA in ``harvest`` at tt (``blocks_nw`` 118.7 nW with the first-cut limiter and reset) and gave one
+edge each way at tt at -12 and +5 dBm and in the first three mismatch samples at -12 dBm, with 96 to 110 mV of
+margin. It is not in this version, because at slow at -12 dBm it gave no edge at all: the comparator's reset
+kicks both inputs about 0.09 V down while the reference is being transferred, so the held reference starts
+below VSS, and at ss 0 C the divider lifts it only about 0.5 mV a clock (margin -21.8 mV in a block deck).
+Failures met on the way:
+
+- The first diode-divider slicer's 408 nA was mostly a crowbar: the recovery timer ramped slowly to about
+  0.4 V on the hold NOR's gates (282 nA). The starved clock inverter took another 32 nA.
+- Gear integration at a 0.5 to 2 ns step hid the latch's regeneration: it sat balanced at 0.37 V and drew
+  hundreds of nA. Judge clocked latches with trapezoidal integration at about 0.1 ns.
+- A 0.5/0.13 um tail put the inputs in strong inversion, and one mismatch draw gave 13 mV of offset; the
+  starved tail gave 2.5 mV in two draws (too few for a sigma).
+- 4/1 um inputs moved about three times the charge a clock of 1/1 um inputs.
+- An NMOS-only sampling switch pumped the divider node below VSS at ss 0 C.
+- The sample and transfer switches overlapped at the falling clock edge and dragged the divider node to the
+  kicked reference; the transfer gate now also takes the sample signal.
+
+Left for the next attempt: transfer while the comparator holds its decision and reset with a short pulse just
+before it, cut the tail once the latch has decided, or give the divider more current at ss. Not run on that
+design: slow and fast at +5 dBm, ``gap_step``, mismatch samples 4 to 6 and the +5 dBm samples, the crossings.
 
 Drawn core
 ----------

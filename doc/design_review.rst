@@ -88,33 +88,36 @@ or run covers it now.
      - The limiter's shunt is a PMOS on a sum of four thresholds: 100 uA of sink at 0.79 V at ff 70 C and at
        1.57 V at ss 0 C, so at fast it sinks 6 mA at the held 1.0 V.
      - blocking
-     - Not fixed in this version. Two redesigns (the plan's zero-TC pair into a current comparison, and a
-       start-up-safe PMOS-plus-NMOS sense) missed the trip window or the idle and start-up budgets
-       (``doc/design_notes.rst``); the first cut stays.
-     - ``limit``, ``harvest`` and ``gap`` at every corner; rows ``harvest``, ``efficiency``, ``limiter``,
-       ``gap_supply`` and ``frame_supply`` stay in ``signoff/pending``.
+     - Fixed in part. The limiter now trips where VDD exceeds a PTAT ladder reference by two PMOS drops and
+       drives an NMOS shunt: in DC it takes 10 uA at 1.103 V (fast) to 1.230 V (slow) and idles at 45 nA at tt
+       and 362 nA at fast, so ``harvest``, ``efficiency`` and ``gap_supply`` are met at fast. At +5 dBm from
+       cold the supply still reaches 1.375 V at slow, because the reference follows a fast supply rise only
+       through a capacitive divider. Four earlier limiters are recorded in ``doc/design_notes.rst``.
+     - ``limit``, ``harvest`` and ``gap`` at every corner, the crossings in ``doc/corners.rst``; row
+       ``limiter`` stays in ``signoff/pending``.
    * - R12
      - At +5 dBm the devices on RFP see more than the kit allows: 2.6 V gate to drain on the open switch.
      - blocking
-     - The overload NMOS is drawn in the core across the switch's coupled nodes. No limiter drives it yet, so
-       its gate is tied to VSS and the stress stays.
+     - The overload NMOS is drawn in the core across the switch's coupled nodes and driven by the limiter's
+       CLAMP. CLAMP settles at only 0.55 to 0.6 V, because the shunt takes the excess first, so the input stays
+       nearly matched and the stress stays.
      - ``limit`` prints ``gate_stress_v``, ``drain_stress_v`` and ``junction_forward_v`` over the settled clamp,
        and the same over the cold start, held by the rows ``gate_stress``, ``drain_stress`` and
-       ``junction_forward`` (open, 2.6, 2.6 and 0.56 V at tt).
+       ``junction_forward`` (open: 2.46, 2.46 and 0.56 V at tt).
    * - R13
      - The reset releases on a PMOS plus an NMOS threshold, from 0.545 V (ff 70 C) to 0.934 V (ss 0 C).
      - major
-     - A reset on one PMOS threshold and a three-stage PTAT offset was built and released at 0.76 to 0.89 V at
-       every corner and crossing, but the first cut's limiter holds the supply under 0.7 V at fast, where it
-       would never release, so the first cut's reset stays until the limiter is fixed.
-     - ``por_ramp`` and ``por_fast`` at every corner, the crossings in ``doc/corners.rst``; row
-       ``por_release`` in ``signoff/pending``.
+     - The reset releases on one PMOS threshold above a three-stage PTAT offset: 0.800 to 0.849 V at tt, slow
+       and fast and 0.760 to 0.893 V over the crossings, 6.2 nW at tt once released.
+     - ``por_ramp`` and ``por_fast`` at every corner (row ``por_release``), the crossings in
+       ``doc/corners.rst``.
    * - R14
      - The slicer's reference is an rppd divider that ends about 30 mV above the envelope, and the comparator
        has about 24 mV of built-in offset and 33 mV of mismatch sigma.
      - major
-     - A diode-divider slicer with a held and force-refreshed reference was built and gave 124 to 131 mV of
-       margin, but it drew 408 nW and still missed one of six mismatch samples, so it is not in this version.
+     - Two diode-divider slicers with a held and force-refreshed reference were built and are not in this
+       version: the first gave 124 to 131 mV of margin but drew 408 nA and missed one of six mismatch samples,
+       the second drew 51.7 nA but gave no edge at slow at -12 dBm (``doc/design_notes.rst``).
        ``gap`` now prints ``margin_mv`` and the analog delays, held by ``gap_fall_delay`` (500 ns) and
        ``gap_rise_delay`` (300 ns).
      - ``gap`` at every corner and in six mismatch samples at -12 and +5 dBm, ``gap_step``; rows
@@ -136,8 +139,8 @@ or run covers it now.
      - major
      - ``harvest`` and ``backscatter`` step at 12.5 ps (within 0.5% of 6.25 ps on the tuned extracted core),
        ``core_dc`` at 6.25 ps; the notes now say what was measured.
-     - The step check in ``doc/runtime.rst``: ``gap`` and ``limit`` were also run at 25 ps at tt; ``gap_step``,
-       ``startup`` and ``frame`` were not run at half their step.
+     - The step check in ``doc/runtime.rst``: ``gap``, ``gap_step``, ``limit``, ``startup`` and ``frame`` were
+       also run at 25 ps at tt; events are unchanged, and supply levels read 1 to 3% low at 50 ps.
    * - R17
      - The logic bench could not fail CI, and the reset test could not see an output that reset leaves unknown.
      - major
@@ -160,14 +163,15 @@ or run covers it now.
      - A zero-TC string at the trip passes about 0.43 uA at 1.0 V, against a 50 nA idle budget, and a string
        small enough for 50 nA is too slow to move the overload gate.
      - major
-     - Not fixed: the limiter of this version is the first cut, 49.5 nA at 1.0 V at tt; the redesigns drew
-       148 to 308 nA at tt.
+     - The limiter's sense runs on a ladder at about 1.7 nA a unit: 45 nA at 1.0 V at tt and 369 nA at fast in
+       ``harvest``. Its release is slow: the shunt current falls to 10% 0.35 to 0.41 us after the supply drops
+       below the trip, against the plan's 50 ns (block deck).
      - ``harvest`` prints ``limiter_na``; row ``blocks_power``.
    * - R21
      - The overload path acts only once VDD reaches the trip, so a +5 dBm cold start sees the full swing.
      - major
-     - Stated, not bounded: ``limit`` prints the cold-start figures (2.6 V gate and drain at tt) and the
-       datasheet gives them.
+     - Stated, not bounded: ``limit`` prints the cold-start figures (2.54 V gate and 2.55 V drain at tt) and
+       the datasheet gives them.
      - ``limit``'s ``startup_gate_stress_v``, ``startup_drain_stress_v`` and ``startup_junction_forward_v``.
    * - R22
      - The run counter read one more than the high samples at the decision, and one clock phase was checked.

@@ -29,6 +29,7 @@ NODES = {
     "pump_high": "v(xfrontend.xrectifier.pump_high)",
     "switch_p": "v(xfrontend.xrectifier.switch_p)",
     "switch_n": "v(xfrontend.xrectifier.switch_n)",
+    "clamp": "v(xfrontend.clamp)",
     "detector_in": "v(xfrontend.xslicer.clamp)",
     "envelope": "v(xfrontend.xslicer.env)",
 }
@@ -42,8 +43,8 @@ DEVICES = [
     ("rectifier XMswitch", "n", "switch_p", "mod", "switch_n", "vss"),
     ("rectifier XMleak_p", "n", "switch_p", "mod", "vss", "vss"),
     ("rectifier XMleak_n", "n", "switch_n", "mod", "vss", "vss"),
-    # overload device, its gate tied to VSS at the top level until the limiter drives it
-    ("rectifier XMoverload", "n", "switch_p", "vss", "switch_n", "vss"),
+    # overload device, driven by the limiter's CLAMP
+    ("rectifier XMoverload", "n", "switch_p", "clamp", "switch_n", "vss"),
     ("slicer XMclamp", "n", "vss", "vss", "detector_in", "vss"),
     ("slicer XMdetect", "n", "detector_in", "detector_in", "envelope", "vss"),
 ]

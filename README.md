@@ -4,8 +4,8 @@ This is the transistor-level front end of a battery-free, skin-worn sensor patch
 harvests a 2.45 GHz reader carrier into a 1.0 V supply, recovers the downlink from short carrier interrupts,
 and answers by switching the reflection of the antenna port. Its main figure is 2 uA delivered at 1.0 V from
 -12 dBm of available power, which the specification puts at a read range of about 1.7 m at 4 W EIRP (the
-rectifier model that will compute it is not built yet). The circuits use sg13_lv MOS, cap_cmim and
-rppd only, cover 0 to 70 C with the supply between 0.9 and 1.32 V, and are never trimmed.
+rectifier model that will compute it is not built yet). The circuits use sg13_lv MOS, cap_cmim, rppd and
+rhigh only, cover 0 to 70 C with the supply between 0.9 and 1.32 V, and are never trimmed.
 
 ```
  antenna 300 ohm   off-chip series L (Q 30)
@@ -17,7 +17,8 @@ rppd only, cover 0 to 70 C with the supply between 0.9 and 1.32 V, and are never
                                           +--- VDD --------+-------------+
                                                |      |        |
                                          storage_cap limiter  por --RST_N--> controller, chip
-                                          (150 pF)
+                                          (150 pF)    |
+                                                      +--CLAMP--> overload NMOS in rectifier_core
 ```
 
 The series inductor resonates with the chip's own input capacitance, so the rectifier sees a stepped-up
