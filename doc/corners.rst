@@ -215,7 +215,7 @@ Slicer
 ------
 
 ``gap`` at -12 dBm (one 3 us interrupt, 2 uA load, the whole front end without the reset) on the slicer of
-this version, the sampled rppd divider, at the five crossings.
+this version, the sampled rppd divider, at the five crossings, with this version's limiter (single-bench runs).
 
 .. list-table::
    :header-rows: 1
@@ -231,39 +231,39 @@ this version, the sampled rppd divider, at the five crossings.
    * - ss70
      - 1
      - 1
-     - 186.1
+     - 186.2
      - 8.3
      - 28.8
-     - 1.066
+     - 1.067
    * - ff0
      - 1
      - 1
-     - 136.2
-     - 7.0
-     - 24.9
-     - 1.029
+     - 133.6
+     - 6.7
+     - 22.6
+     - 1.082
    * - ff70low
      - 1
      - 1
-     - 172.6
-     - 7.1
-     - 27.2
-     - 0.669
+     - 133.4
+     - 6.7
+     - 23.8
+     - 0.993
    * - ssbcs
      - 1
      - 1
      - 138.5
      - 7.5
      - 15.2
-     - 1.060
+     - 1.059
    * - ffwcs
      - 1
      - 1
-     - 229.6
-     - 7.9
-     - 40.9
-     - 0.659
+     - 185.1
+     - 7.5
+     - 41.6
+     - 0.939
 
-The slicer gives one edge each way and meets both delay rows at every crossing. Its margin is 15 to 41 mV,
-under the plan's 50 mV; at tt the same small margin lets two of six mismatch samples miss. The lowest supply
-at ff70low and ffwcs is the limiter's clamp, as at fast.
+The slicer gives one edge each way, meets both delay rows and keeps the supply above 0.9 V at every crossing.
+Its margin is 15 to 42 mV, under the plan's 50 mV; at tt the same small margin lets two of six mismatch
+samples miss.
