@@ -140,13 +140,13 @@ Power
      - Figure
      - Run
    * - Limiter, reset and slicer together
-     - 160.6 nW (row 250 nW)
-     - CI ``harvest``, tt, -12 dBm
+     - 147.8 nW (row 250 nW)
+     - ``harvest``, tt, -12 dBm, in the front end's sign-off run on this version
    * - Limiter alone
-     - 49.5 nA
+     - 44.9 nA (369 nA at fast)
      - same run
    * - Reset alone, once released
-     - 14.7 nW
+     - 6.2 nW
      - ``por_ramp``, tt, single-bench run
    * - Controller clock load (kit cells standing for the synthesised controller)
      - 0.70 uA

@@ -118,11 +118,10 @@ alone showed what that needs.
 
 That reset released at 0.828, 0.849 and 0.800 V (tt, slow, fast) on ``por_ramp`` and at 0.760 to 0.893 V at
 the five crossings, 0.68 to 1.20 us after 1.0 V on ``por_fast``, asserted again after the dip everywhere and
-drew 6.2 nW at tt and 38 nW at fast once released (single-bench runs). It is not in this version: at fast the
-first cut's limiter pulls the charged supply from 1.0 V to 0.51 V within 0.1 us and holds it under 0.7 V for
-microseconds at -12 dBm, so this reset never released in a 2 us ``frame`` run at fast, where the controller
-needs it. It waits for a limiter whose trip stays above 1.0 V at fast; the first cut's reset, which releases
-at 0.545 V at fast, stays.
+drew 6.2 nW at tt and 38 nW at fast once released (single-bench runs). With the first cut's limiter it never
+released in a 2 us ``frame`` run at fast, because that limiter pulled the charged supply from 1.0 V to 0.51 V
+within 0.1 us and held it under 0.7 V. It is in this version, beside the limiter on a PTAT reference, which
+keeps the supply near 1.0 V at fast.
 
 Lean slicer
 -----------
