@@ -17,7 +17,8 @@ Brelease released 0 V = v(rst_n) - 0.5 * v(vdd)
 .control
 set num_threads=1
 save v(vdd) v(rst_n) v(released)
-tran 1n 20u 0 10n
+* 5 ns steps: the trigger flips in about 20 ns, and 10 ns steps across it stalled ngspice
+tran 1n 20u 0 5n
 
 * release after the supply reaches 1.0 V at 2 us
 meas tran supply_t when v(vdd)=0.999 rise=1

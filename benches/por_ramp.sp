@@ -18,7 +18,8 @@ Brelease released 0 V = v(rst_n) - 0.5 * v(vdd)
 .control
 set num_threads=1
 save v(vdd) v(rst_n) v(released) i(vsense)
-tran 10n 200u 0 50n
+* 5 ns steps: the trigger flips in about 20 ns, and 50 ns trapezoidal steps across it stalled ngspice
+tran 10n 200u 0 5n
 
 * release on the ramp
 meas tran live_t when v(vdd)=0.3 rise=1

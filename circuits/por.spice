@@ -3,8 +3,8 @@
 .subckt por VDD VSS RST_N
 
 * detector: one PMOS threshold above a three-stage PTAT offset
-* Bias it only while reset is asserted: its branches run at tens of nA so that it follows a 100 us ramp, and
-* it costs nothing once released. The dip detector below re-arms it.
+* Bias it fully only while reset is asserted: its branches run at tens of nA so that it follows a 100 us ramp.
+* Once released, the trickle feeds keep the offset alive at about 1/25 of that, for the brown-out comparator.
 * reference, about 35 nA at 0.82 V while RST_N is low
 XMreference reference RST_N VDD VDD sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMmirror reference reference VSS VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -47,15 +47,32 @@ XMcharge delay good_b VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051
 XMclear delay good_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCdelay delay VSS cap_cmim w=8u l=8u
 
-* dip detector: a held copy of the supply turns a PMOS on once VDD falls a threshold below it
-* Tie the peak diode's well to the held node, so its drain junction stays reverse-biased while VDD falls.
-XMpeak held held VDD held sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* 0.2 pF: outlasts the pull-down while VDD is still falling
-XChold held VSS cap_cmim w=12u l=12u
-XMdip dip VDD held held sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* weak pull-down, against the dip device's leakage only
-XMdip_pull dip VDD VSS VSS sg13_lv_nmos w=0.15u l=100u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMdip_clear delay dip VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* trickle feeds, 2.6 nA each at 1.0 V (tt), with about as much again lost through their gates
+* Keep them in strong inversion with the gate on VSS: their (VDD - Vt)^2 against the comparator's
+* exponential sets the brown-out trip. Use two 500 um halves: one 1000 um device overstated the coupling of a
+* supply step into the bias, and ten 100 um segments stalled ngspice at the trigger's flip.
+XMtrickle_reference_a trickle_reference VSS VDD VDD sg13_lv_pmos w=0.15u l=500u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMtrickle_reference_b reference VSS trickle_reference VDD sg13_lv_pmos w=0.15u l=500u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMtrickle_stage1_a trickle_stage1 VSS VDD VDD sg13_lv_pmos w=0.15u l=500u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMtrickle_stage1_b stage1 VSS trickle_stage1 VDD sg13_lv_pmos w=0.15u l=500u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMtrickle_stage2_a trickle_stage2 VSS VDD VDD sg13_lv_pmos w=0.15u l=500u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMtrickle_stage2_b stage2 VSS trickle_stage2 VDD sg13_lv_pmos w=0.15u l=500u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMtrickle_stage3_a trickle_stage3 VSS VDD VDD sg13_lv_pmos w=0.15u l=500u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMtrickle_stage3_b stage3 VSS trickle_stage3 VDD sg13_lv_pmos w=0.15u l=500u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* brown-out comparator: a second threshold device above the same offset
+* Its trickle load sets its trip well below the detector's. It clears the delay node at any edge rate, so a
+* fresh reset follows when the supply returns.
+XMtrickle_brownout_a trickle_brownout VSS VDD VDD sg13_lv_pmos w=0.15u l=500u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMtrickle_brownout_b brownout_bias VSS trickle_brownout VDD sg13_lv_pmos w=0.15u l=500u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMbrownout_mirror brownout_bias brownout_bias VSS VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* same device as the detector's threshold
+XMbrownout supply_ok offset3 VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* own trickle mirror, not the reference: at release the reference still carries the full bias
+XMbrownout_load supply_ok brownout_bias VSS VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMbrownout_p brownout supply_ok VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMbrownout_n brownout supply_ok VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMbrownout_clear delay brownout VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Schmitt trigger, PMOS pair strong for a high falling threshold
 XMtrigger_p1 trigger_p delay VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -77,6 +94,12 @@ Cwire_offset3 offset3 VSS 2f
 Cwire_detect detect VSS 2f
 Cwire_delay delay VSS 2f
 Cwire_trigger trigger VSS 2f
+Cwire_trigger_p trigger_p VSS 1f
+Cwire_trigger_n trigger_n VSS 1f
+Cwire_good_b good_b VSS 1f
+Cwire_brownout_bias brownout_bias VSS 1f
+Cwire_supply_ok supply_ok VSS 2f
+Cwire_brownout brownout VSS 2f
 Cwire_rst_n RST_N VSS 5f
 
 .ends

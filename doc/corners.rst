@@ -49,62 +49,83 @@ figures unless a row says otherwise.
 Power-on reset
 --------------
 
-``por_ramp`` (100 us ramp to 1.0 V, then a 10 us drop to 0.4 V) and ``por_fast`` (1 us ramp), reset alone with
-its kit buffer load, on the reset of this version (one PMOS threshold above a three-stage PTAT offset).
-Single-bench runs; the crossings through the scratch configuration.
+``por_ramp`` (100 us ramp to 1.0 V, then a 10 us drop to 0.4 V whose edges take 100 ns), ``por_drop`` (the same
+drop with edges of 1 us and of 10 us) and ``por_fast`` (1 us ramp), the reset alone with its kit buffer load,
+on the reset of this version (one PMOS threshold above a three-stage PTAT offset, and a brown-out comparator
+on the same offset). Single-bench runs at 5 ns steps; the crossings through the scratch configuration.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 14 12 14 14
+   :widths: 12 12 12 12 12 14 14
 
    * - Corner
      - Release on the ramp (V)
-     - Asserted again after the drop
+     - Asserted again, 100 ns edges
+     - Asserted again, 1 us edges
+     - Asserted again, 10 us edges
      - Release after 1.0 V on the fast ramp (us)
      - Power at 1.0 V once released (nW)
    * - tt
-     - 0.828
+     - 0.827
      - yes
-     - 0.68
-     - 6.2
+     - yes
+     - yes
+     - 0.59
+     - 28.3
    * - slow
-     - 0.849
+     - 0.848
      - yes
-     - 0.94
-     - 1.7
+     - yes
+     - yes
+     - 0.91
+     - 20.2
    * - fast
-     - 0.800
+     - 0.797
      - yes
-     - 0.68
-     - 38.3
+     - yes
+     - yes
+     - 0.43
+     - 55.5
    * - ss70
-     - 0.893
+     - 0.892
      - yes
-     - 1.20
-     - 3.2
+     - yes
+     - yes
+     - 1.08
+     - 18.8
    * - ff0
-     - 0.760
+     - 0.758
      - yes
-     - 0.37
-     - 16.3
+     - yes
+     - yes
+     - 0.30
+     - 43.5
    * - ff70low
-     - 0.800
+     - 0.797
      - yes
-     - 0.68
-     - 38.3
+     - yes
+     - yes
+     - 0.43
+     - 55.5
    * - ssbcs
-     - 0.846
+     - 0.845
      - yes
-     - 0.76
-     - 1.7
+     - yes
+     - yes
+     - 0.74
+     - 20.2
    * - ffwcs
-     - 0.802
+     - 0.799
      - yes
-     - 0.79
-     - 38.3
+     - yes
+     - yes
+     - 0.55
+     - 55.5
 
-The release stays inside the specification's 0.70 to 0.95 V at all eight conditions (0.760 to 0.893 V). The
-first cut's reset, a PMOS and an NMOS threshold in series, released at 0.545 V at fast and ff70low.
+The release stays inside the specification's 0.70 to 0.95 V at all eight conditions (0.758 to 0.892 V), and
+the reset is asserted again after the drop at every edge rate and condition. ff70low equals fast, because the
+benches ramp the supply to 1.0 V whatever the corner's supply. The first cut's reset, a PMOS and an NMOS
+threshold in series, released at 0.545 V at fast and ff70low.
 
 Rectifier core
 --------------

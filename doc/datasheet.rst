@@ -3,11 +3,11 @@ Tag front end datasheet
 
 The front end harvests a 2.45 GHz carrier into the chip supply through a two-stage modified-Greinacher
 rectifier, whose input is stepped up by an off-chip series inductor that resonates with the chip's own input
-capacitance. A limiter clamps the supply, a power-on reset releases the chip, a clocked slicer recovers the
-downlink from carrier interrupts, and an AC-coupled NMOS switch across the rectifier input changes the
-reflection for the reply. The rectifier core is drawn (below) and every bench simulates its extraction
-(capacitance only); the other blocks are schematics with estimated junction areas and wire loads. No figure
-comes from a model.
+capacitance. A limiter clamps the supply, a power-on reset releases the chip and asserts again when the supply
+sags, a clocked slicer recovers the downlink from carrier interrupts, and an AC-coupled NMOS switch across the
+rectifier input changes the reflection for the reply. The rectifier core is drawn (below) and every bench
+simulates its extraction (capacitance only); the other blocks are schematics with estimated junction areas and
+wire loads. No figure comes from a model.
 
 Ports
 -----
@@ -140,14 +140,14 @@ Power
      - Figure
      - Run
    * - Limiter, reset and slicer together
-     - 147.8 nW (row 250 nW)
-     - ``harvest``, tt, -12 dBm, in the front end's sign-off run on this version
+     - 179.8 nW (row 250 nW)
+     - ``harvest``, tt, -12 dBm, single-bench run
    * - Limiter alone
-     - 44.9 nA (369 nA at fast)
+     - 44.9 nA
      - same run
    * - Reset alone, once released
-     - 6.2 nW
-     - ``por_ramp``, tt, single-bench run
+     - 28.3 nW (55.5 nW at fast)
+     - ``por_ramp``, tt and fast, single-bench runs
    * - Controller clock load (kit cells standing for the synthesised controller)
      - 0.70 uA
      - ``make controller-deck``

@@ -120,8 +120,8 @@ That reset released at 0.828, 0.849 and 0.800 V (tt, slow, fast) on ``por_ramp``
 the five crossings, 0.68 to 1.20 us after 1.0 V on ``por_fast``, asserted again after the dip everywhere and
 drew 6.2 nW at tt and 38 nW at fast once released (single-bench runs). With the first cut's limiter it never
 released in a 2 us ``frame`` run at fast, because that limiter pulled the charged supply from 1.0 V to 0.51 V
-within 0.1 us and held it under 0.7 V. It is in this version, beside the limiter on a PTAT reference, which
-keeps the supply near 1.0 V at fast.
+within 0.1 us and held it under 0.7 V. Its detector, trigger and delay are in this version, beside the limiter
+on a PTAT reference, which keeps the supply near 1.0 V at fast; its dip detector was replaced (below).
 
 Lean slicer
 -----------
@@ -239,6 +239,42 @@ shunt and the core's overload device. Failures met on the way:
 - Boosting the ladder from CLAMP, so that it runs at microamperes only while clamping, held the slow start at
   1.287 V in a crude block test, but latched at fast and ff 0 C in DC: a boosted ladder lowers the reference,
   which raises CLAMP and boosts it more. A bounded boost is the next step.
+
+Reset re-arming at any edge rate
+--------------------------------
+
+The dip detector asserted the reset again after a drop to 0.4 V only when the supply fell and returned within
+about 100 ns. ``por_drop`` read 0 with 1 us edges at tt and slow and with 10 us edges at all three corners.
+Its 0.15/100 um pull-down, gate on VDD, put about 0.1 pF of channel between VDD and the dip node, so the
+falling supply dragged the dip node to -0.13 V, and charging it back took the held node from 0.84 to 0.68 V
+within 2 us at tt, below what the dip device needed. What asserted the reset in ``por_ramp`` was the fast
+return, which met the delay node still low. Attempts, each in scratch decks of the reset alone:
+
+- A short pull-down, cut once the detector sees a low supply, with a 0.9 pF hold capacitor re-armed at tt
+  and slow but not at fast with 10 us edges. At ff 70 C the dip device conducts nanoamps once the held node is
+  0.2 V above the supply, so the held node followed the falling supply down, and its trip, about half the
+  held level, fell with it. With 1.8 pF it re-armed with 10 us edges, but on a 100 us fall it asserted the
+  reset only below 0.41 V at fast, ff 0 C and ffwcs. A held node cannot re-arm at a level.
+- Keeping the detector itself on trickle bias once released, with its hold device removed, stopped ngspice at
+  the release at tt and fast (50 ns steps) and was not pursued further; a separate comparator leaves the
+  release path as it was.
+- With its load mirrored from the reference, the comparator met the full reset bias at the moment of
+  release, which puts its trip near the release itself, and it needed an enable from RST_N. Its own trickle
+  mirror needs none.
+- One 1000 um trickle device per branch asserted the reset when the supply fell from 1.5 to 0.9 V in 1 us at
+  ss 70 C, because its lumped channel charge coupled the step into the bias. Ten 100 um segments did not (tt,
+  ss 70 C and ff 0 C at 2 ns steps), but stalled ngspice at 5 ns steps, so each feed is two 500 um halves.
+- At 50 ns steps, trapezoidal integration across the trigger's 20 ns flip stopped ngspice in about one run in
+  ten, also with the dip detector (ff 0 C, a fall from 1.5 to 0.9 V). The reset benches now step at 5 ns,
+  where all 91 scratch runs at seven conditions finished: drops with 0.1 to 100 us edges, 100 us falls, falls
+  from 1.5 to 0.9 V in 0.1 to 10 us, and both ramps.
+
+The reset of this version keeps the detector's three PTAT stages on trickle feeds once released (2.6 nA a
+feed at tt, and about as much again through their thin gates), and a second threshold device above the same
+offset clears the delay node when the supply falls well below the release. In those scratch decks it asserted
+the reset at 0.59 to 0.65 V on a 100 us fall at the seven conditions, and never on a fall from 1.5 to 0.9 V in
+0.1 to 10 us. ``por_drop`` re-arms with 1 and 10 us edges at every corner and crossing, the release is unchanged
+(``doc/corners.rst``), and the reset draws 28.3 nW at tt once released against 6.2 nW before (``por_ramp``).
 
 Slicer with a diode divider
 ---------------------------

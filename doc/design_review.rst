@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases
-through it at the worst corner and reported only faults they could show. A second reading of the plan later
-added cases S1 and S2. The table keeps each finding, how bad it was, what was done about it, and which bench
-or run covers it now.
+through it at the worst corner and reported only faults they could show. Later readings of the plan and the
+results added cases S1 to S3. The table keeps each finding, how bad it was, what was done about it, and which
+bench or run covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -107,8 +107,8 @@ or run covers it now.
    * - R13
      - The reset releases on a PMOS plus an NMOS threshold, from 0.545 V (ff 70 C) to 0.934 V (ss 0 C).
      - major
-     - The reset releases on one PMOS threshold above a three-stage PTAT offset: 0.800 to 0.849 V at tt, slow
-       and fast and 0.760 to 0.893 V over the crossings, 6.2 nW at tt once released.
+     - The reset releases on one PMOS threshold above a three-stage PTAT offset: 0.797 to 0.848 V at tt, slow
+       and fast and 0.758 to 0.892 V over the crossings, 28.3 nW at tt once released.
      - ``por_ramp`` and ``por_fast`` at every corner (row ``por_release``), the crossings in
        ``doc/corners.rst``.
    * - R14
@@ -201,3 +201,8 @@ or run covers it now.
      - major
      - After a match the controller waits for RX to rise before it sets INHIBIT and starts the reply.
      - ``frame`` counts the reflection bursts at the antenna port while the carrier is on.
+   * - S3
+     - A 10 us drop to 0.4 V with 1 or 10 us edges did not re-arm the reset.
+     - major
+     - A brown-out comparator on the trickle-biased offset clears the delay node.
+     - ``por_drop``, row ``por_rearm_edges``.
