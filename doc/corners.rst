@@ -41,8 +41,8 @@ outside CI, at the crossings that the specification's ranges allow:
      - 1.32 V
      - worst case
 
-The supply column sets only what a bench takes from the corner's ``vdd``: the bench clock's level and the
-held supply of the source-fed benches. Harvested supplies follow the circuit. The runs used a scratch copy of
+The supply column sets only the bench clock's level. The source-fed benches (``harvest``, ``backscatter`` and
+``core_dc``) hold the supply at 1.0 V at every corner, and harvested supplies follow the circuit. The runs used a scratch copy of
 ``signoff/frontend.toml`` with these corners added, through ``signoff sim``; their figures are schematic
 figures unless a row says otherwise.
 
@@ -189,9 +189,9 @@ the scratch configuration.
      - 2.52
      - 0.63
    * - fast
-     - 0.995
+     - 0.995 (run ended before the supply had settled)
      - 1
-     - 0.970
+     - 0.970 (run ended before the supply had settled)
      - 2.16
      - 0.51
    * - ss70
@@ -207,9 +207,9 @@ the scratch configuration.
      - 2.47
      - 0.54
    * - ff70low
-     - 0.995
+     - 0.995 (run ended before the supply had settled)
      - 1
-     - 0.970
+     - 0.970 (run ended before the supply had settled)
      - 2.16
      - 0.51
    * - ssbcs
@@ -225,12 +225,14 @@ the scratch configuration.
      - 2.08
      - 0.56
 
-The highest supply passes the specification's 1.32 V everywhere except slow (1.375 V) and ssbcs (1.504 V),
-where the reference, carried up by its capacitive divider, runs ahead of the supply on the cold start. At ff0
+On this cold start the highest supply passes the specification's 1.32 V only at slow (1.375 V) and ssbcs
+(1.504 V), where the reference, carried up by its capacitive divider, runs ahead of the supply. The return of
+the +5 dBm carrier after an interrupt is not part of ``limit``; the datasheet's known limits give it. At ff0
 the supply shows two peaks after the load step, against one allowed. At ffwcs the limiter holds the supply at
-0.80 V at +5 dBm, and at fast it stays under 0.9 V for about 4 us after the cold start before it settles at
-0.97 V (ff70low reads the same figures). ``limiter`` and the stress rows stay in ``signoff/pending``; the ff0 peaks and the ffwcs
-level are listed there under ``crossings``.
+0.80 V at +5 dBm. At fast and ff70low the supply stays under 0.9 V for about 4 us after the cold start, and the
+run ends at 5.5 us before it has settled, so their highest and settled figures are not final. ``limiter`` and
+the stress rows stay in ``signoff/pending``; the ff0 peaks and the ffwcs level are listed there under
+``crossings``.
 
 Slicer
 ------

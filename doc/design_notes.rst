@@ -232,7 +232,8 @@ shunt and the core's overload device. Failures met on the way:
 - The ladder follows a fast supply step only at nanoamperes, so a capacitive divider (96 fF from VDD, 54 fF to
   VSS) carries the reference about half way with VDD. One ratio fits every corner only roughly, because the
   reference's own level differs by corner: at +5 dBm from cold the supply overshoots to 1.375 V at slow, and
-  at fast it stays under 0.9 V for about 4 us before it settles at 0.97 V (``limit``, single-bench runs).
+  at fast it stays under 0.9 V for about 4 us, and the run ends at 5.5 us before the supply has settled
+  (``limit``, single-bench runs).
 - The shunt releases in 0.35 to 0.41 us (the sense current falling to 10% after VDD drops from 1.25 or 1.3 to
   1.1 V), against the plan's 50 ns, and CLAMP settles at 0.55 to 0.6 V at +5 dBm, because the shunt takes the
   excess first; the overload device only partly detunes the input, and the stress rows stay open.
