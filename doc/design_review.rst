@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases
 through it at the worst corner and reported only faults they could show. Later readings of the plan and the
-results added cases S1 to S3. The table keeps each finding, how bad it was, what was done about it, and which
+results added cases S1 to S4. The table keeps each finding, how bad it was, what was done about it, and which
 bench or run covers it now.
 
 .. list-table::
@@ -206,3 +206,8 @@ bench or run covers it now.
      - major
      - A brown-out comparator on the trickle-biased offset clears the delay node.
      - ``por_drop``, row ``por_rearm_edges``.
+   * - S4
+     - Results tables came partly from an earlier run; the +5 dBm supply row was stated for cold starts only.
+     - minor
+     - Tables generated from the CI report of the commit they name; the carrier's return stated.
+     - ``measure.results``; ``signoff/pending``.
