@@ -28,17 +28,18 @@ def make_run(root, front=FRONT, core=CORE, verdicts=("OPEN", "PASS")):
 
 
 def test_both_tables_and_verdicts_with_the_commit(tmp_path):
-    lines = results.section(make_run(tmp_path), "abc1234")
+    lines = results.section(make_run(tmp_path), "abc1234", markdown=True)
     text = "\n".join(lines)
     assert "commit abc1234" in text
-    assert "``signoff run signoff/frontend.toml`` ended SIGNOFF OPEN:" in text
-    assert "``signoff run signoff/rectifier_core.toml`` ended SIGNOFF PASS:" in text
+    assert "`signoff run signoff/frontend.toml` ended SIGNOFF OPEN:" in text
+    assert "`signoff run signoff/rectifier_core.toml` ended SIGNOFF PASS:" in text
     assert text.index("0.79718") < text.index("8.49")
     assert "\\|G1-G0\\|" in text
 
 
-def test_indent_for_a_literal_block(tmp_path):
-    lines = results.section(make_run(tmp_path), "abc1234", "    ")
+def test_literal_block_in_restructuredtext(tmp_path):
+    lines = results.section(make_run(tmp_path), "abc1234", markdown=False)
+    assert "``signoff run signoff/frontend.toml`` ended SIGNOFF OPEN::" in lines
     assert "    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |" in lines
 
 
@@ -60,19 +61,19 @@ def test_missing_or_doubled_markers_fail():
 
 def test_missing_table_fails(tmp_path):
     with pytest.raises(SystemExit):
-        results.section(make_run(tmp_path, core=None), "abc1234")
+        results.section(make_run(tmp_path, core=None), "abc1234", True)
 
 
 def test_garbled_table_fails(tmp_path):
     garbled = FRONT.replace("| 0.79718 | V | fast |", "| 0.79718 V fast |")
     with pytest.raises(SystemExit):
-        results.section(make_run(tmp_path, front=garbled), "abc1234")
+        results.section(make_run(tmp_path, front=garbled), "abc1234", True)
     with pytest.raises(SystemExit):
-        results.section(make_run(tmp_path / "other", front="not a table\n"), "abc1234")
+        results.section(make_run(tmp_path / "other", front="not a table\n"), "abc1234", True)
 
 
 def test_missing_verdict_fails(tmp_path):
     root = make_run(tmp_path)
     (root / "frontend" / "report.json").write_text(json.dumps({"name": "frontend"}))
     with pytest.raises(SystemExit):
-        results.section(root, "abc1234")
+        results.section(root, "abc1234", True)
