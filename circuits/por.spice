@@ -4,7 +4,7 @@
 
 * detector: one PMOS threshold above a three-stage PTAT offset
 * Bias it fully only while reset is asserted: its branches run at tens of nA so that it follows a 100 us ramp.
-* Once released, the trickle feeds keep the offset alive at about 1/25 of that, for the brown-out comparator.
+* Once released, the trickle feeds keep the offset alive at about 2 nA a branch, for the brown-out comparator.
 * reference, about 35 nA at 0.82 V while RST_N is low
 XMreference reference RST_N VDD VDD sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMmirror reference reference VSS VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -47,29 +47,36 @@ XMcharge delay good_b VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051
 XMclear delay good_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCdelay delay VSS cap_cmim w=8u l=8u
 
-* trickle feeds, 2.6 nA each at 1.0 V (tt), with about as much again lost through their gates
-* Keep them in strong inversion with the gate on VSS: their (VDD - Vt)^2 against the comparator's
-* exponential sets the brown-out trip. Use two 500 um halves: one 1000 um device overstated the coupling of a
-* supply step into the bias, and ten 100 um segments stalled ngspice at the trigger's flip.
-XMtrickle_reference_a trickle_reference VSS VDD VDD sg13_lv_pmos w=0.15u l=500u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMtrickle_reference_b reference VSS trickle_reference VDD sg13_lv_pmos w=0.15u l=500u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMtrickle_stage1_a trickle_stage1 VSS VDD VDD sg13_lv_pmos w=0.15u l=500u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMtrickle_stage1_b stage1 VSS trickle_stage1 VDD sg13_lv_pmos w=0.15u l=500u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMtrickle_stage2_a trickle_stage2 VSS VDD VDD sg13_lv_pmos w=0.15u l=500u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMtrickle_stage2_b stage2 VSS trickle_stage2 VDD sg13_lv_pmos w=0.15u l=500u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMtrickle_stage3_a trickle_stage3 VSS VDD VDD sg13_lv_pmos w=0.15u l=500u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMtrickle_stage3_b stage3 VSS trickle_stage3 VDD sg13_lv_pmos w=0.15u l=500u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* master bias for the trickle feeds and the brown-out load, on from the first tenths of a volt
+* about 68 nA while reset is asserted, 17 nA once released (tt, 1.0 V)
+XMbias_fast bias_n VSS bias_mid VDD sg13_lv_pmos w=0.15u l=50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* in series once released: a quarter of the current
+XMbias_slow bias_mid VSS VDD VDD sg13_lv_pmos w=0.15u l=150u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMbias_bypass bias_mid RST_N VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Tie bias_mid to the supply: without it, the channel charge of the two long devices, lumped at their
+* terminals, drives this node to -4 V on the ramp before the bypass conducts.
+XCbias_mid bias_mid VDD cap_cmim w=12u l=12u
+* 10 fingers: each copy below is one of them
+XMbias_diode bias_n bias_n VSS VSS sg13_lv_nmos w=1.5u l=2u ng=10 as=0.51p ad=0.51p ps=6.2u pd=6.2u
+XMtrickle_sink trickle_bias bias_n VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMtrickle_diode trickle_bias trickle_bias VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* trickle feeds, copies of the trickle diode
+XMtrickle_reference reference trickle_bias VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMtrickle_stage1 stage1 trickle_bias VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMtrickle_stage2 stage2 trickle_bias VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMtrickle_stage3 stage3 trickle_bias VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * brown-out comparator: a second threshold device above the same offset
-* Its trickle load sets its trip well below the detector's. It clears the delay node at any edge rate, so a
-* fresh reset follows when the supply returns.
-XMtrickle_brownout_a trickle_brownout VSS VDD VDD sg13_lv_pmos w=0.15u l=500u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMtrickle_brownout_b brownout_bias VSS trickle_brownout VDD sg13_lv_pmos w=0.15u l=500u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMbrownout_mirror brownout_bias brownout_bias VSS VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* same device as the detector's threshold
-XMbrownout supply_ok offset3 VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* own trickle mirror, not the reference: at release the reference still carries the full bias
-XMbrownout_load supply_ok brownout_bias VSS VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* narrower than the detector's threshold: sets the trip near 0.6 V against a one-finger load
+XMbrownout supply_ok offset3 VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* load's gate: follows the bias while the supply is high, held once it falls
+* thick oxide: refreshes near the full supply, cut off as the supply falls
+XMbrownout_pass bias_n VDD brownout_gate VSS sg13_hv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* samples the full bias while reset is asserted
+XMbrownout_sample bias_n trigger brownout_gate VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XChold brownout_gate VSS cap_cmim w=4u l=4u
+XMbrownout_load supply_ok brownout_gate VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMbrownout_p brownout supply_ok VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMbrownout_n brownout supply_ok VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMbrownout_clear delay brownout VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -97,7 +104,8 @@ Cwire_trigger trigger VSS 2f
 Cwire_trigger_p trigger_p VSS 1f
 Cwire_trigger_n trigger_n VSS 1f
 Cwire_good_b good_b VSS 1f
-Cwire_brownout_bias brownout_bias VSS 1f
+Cwire_bias_n bias_n VSS 1f
+Cwire_trickle_bias trickle_bias VSS 1f
 Cwire_supply_ok supply_ok VSS 2f
 Cwire_brownout brownout VSS 2f
 Cwire_rst_n RST_N VSS 5f

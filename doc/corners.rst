@@ -50,82 +50,106 @@ Power-on reset
 --------------
 
 ``por_ramp`` (100 us ramp to 1.0 V, then a 10 us drop to 0.4 V whose edges take 100 ns), ``por_drop`` (the same
-drop with edges of 1 us and of 10 us) and ``por_fast`` (1 us ramp), the reset alone with its kit buffer load,
-on the reset of this version (one PMOS threshold above a three-stage PTAT offset, and a brown-out comparator
-on the same offset). Single-bench runs at 5 ns steps; the crossings through the scratch configuration.
+drop with edges of 1 us and of 10 us), ``por_early_drop`` (a 1 us ramp, and 10 us after the supply reaches
+1.0 V the drop with 1 us edges) and ``por_fast`` (1 us ramp), the reset alone with its kit buffer load, on the
+reset of this version (one PMOS threshold above a three-stage PTAT offset, and a brown-out comparator on the
+same offset whose load gate is held on a capacitor). Single-bench runs at 5 ns steps; the crossings through the
+scratch configuration. Power is ``por_ramp``'s mean from 20 to 50 us after the ramp; a scratch run of the reset
+alone, held at 1.0 V, read the same within 0.1 nW from 300 to 400 us.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 12 12 12 12 14 14
+   :widths: 11 11 11 11 11 13 13 11
 
    * - Corner
      - Release on the ramp (V)
      - Asserted again, 100 ns edges
      - Asserted again, 1 us edges
      - Asserted again, 10 us edges
+     - Asserted again, drop 10 us after the fast ramp
      - Release after 1.0 V on the fast ramp (us)
-     - Power at 1.0 V once released (nW)
+     - Power at 1.0 V once settled (nW)
    * - tt
-     - 0.827
+     - 0.828
      - yes
      - yes
      - yes
-     - 0.59
-     - 28.3
+     - yes
+     - 0.62
+     - 37.9
    * - slow
-     - 0.848
+     - 0.849
      - yes
      - yes
      - yes
-     - 0.91
-     - 20.2
+     - yes
+     - 0.94
+     - 32.1
    * - fast
-     - 0.797
-     - yes
-     - yes
-     - yes
-     - 0.43
-     - 55.5
-   * - ss70
-     - 0.892
-     - yes
-     - yes
-     - yes
-     - 1.08
-     - 18.8
-   * - ff0
-     - 0.758
-     - yes
-     - yes
-     - yes
-     - 0.30
-     - 43.5
-   * - ff70low
-     - 0.797
-     - yes
-     - yes
-     - yes
-     - 0.43
-     - 55.5
-   * - ssbcs
-     - 0.845
-     - yes
-     - yes
-     - yes
-     - 0.74
-     - 20.2
-   * - ffwcs
      - 0.799
      - yes
      - yes
      - yes
-     - 0.55
-     - 55.5
+     - yes
+     - 0.45
+     - 77.7
+   * - ss70
+     - 0.893
+     - yes
+     - yes
+     - yes
+     - yes
+     - 1.11
+     - 27.7
+   * - ff0
+     - 0.759
+     - yes
+     - yes
+     - yes
+     - yes
+     - 0.31
+     - 51.2
+   * - ff70low
+     - 0.799
+     - yes
+     - yes
+     - yes
+     - yes
+     - 0.45
+     - 77.7
+   * - ssbcs
+     - 0.846
+     - yes
+     - yes
+     - yes
+     - yes
+     - 0.77
+     - 32.1
+   * - ffwcs
+     - 0.801
+     - yes
+     - yes
+     - yes
+     - yes
+     - 0.57
+     - 77.7
 
-The release stays inside the specification's 0.70 to 0.95 V at all eight conditions (0.758 to 0.892 V), and
-the reset is asserted again after the drop at every edge rate and condition. ff70low equals fast, because the
-benches ramp the supply to 1.0 V whatever the corner's supply. The first cut's reset, a PMOS and an NMOS
-threshold in series, released at 0.545 V at fast and ff70low.
+The release stays inside the specification's 0.70 to 0.95 V at all eight conditions (0.759 to 0.893 V), and
+the reset is asserted again after the drop at every edge rate and condition, also when the drop follows the
+fast ramp by 10 us. ff70low equals fast, because the benches ramp the supply to 1.0 V whatever the corner's
+supply. The first cut's reset, a PMOS and an NMOS threshold in series, released at 0.545 V at fast and ff70low.
+
+Scratch decks of the reset alone (1 kohm and 10 pF source, 5 ns steps) took the same reset at the eight
+conditions further:
+
+- A drop to 0.4 V for 10 us, 5, 10, 20, 40 and 80 us after the 1 us ramp reaches 1.0 V, with edges of 10 ns,
+  100 ns, 1 us and 10 us: asserted again in all 160 runs.
+- The drop of ``por_ramp`` moved to 105 and 110 us (20 to 30 us after the release, 1 us edges), and at
+  150 us with 10 ns, 1 us and 10 us edges: asserted again in all 40 runs.
+- Three swings between 0.9 and 1.32 V after the fast ramp, with edges of 0.1, 1 and 10 us: never asserted.
+- A fall from 1.0 V to 0 in 200 us after the 100 us ramp: asserted at 0.546 V (ff0) to 0.672 V (fast).
+- Every node of the reset stayed between 0.22 V below VSS and 0.57 V above VDD in these runs; the largest
+  excursions are the Schmitt trigger's inner node and the delay capacitor, on 10 ns edges.
 
 Rectifier core
 --------------

@@ -270,12 +270,50 @@ return, which met the delay node still low. Attempts, each in scratch decks of t
   where all 91 scratch runs at seven conditions finished: drops with 0.1 to 100 us edges, 100 us falls, falls
   from 1.5 to 0.9 V in 0.1 to 10 us, and both ramps.
 
-The reset of this version keeps the detector's three PTAT stages on trickle feeds once released (2.6 nA a
-feed at tt, and about as much again through their thin gates), and a second threshold device above the same
-offset clears the delay node when the supply falls well below the release. In those scratch decks it asserted
-the reset at 0.59 to 0.65 V on a 100 us fall at the seven conditions, and never on a fall from 1.5 to 0.9 V in
-0.1 to 10 us. ``por_drop`` re-arms with 1 and 10 us edges at every corner and crossing, the release is unchanged
-(``doc/corners.rst``), and the reset draws 28.3 nW at tt once released against 6.2 nW before (``por_ramp``).
+That reset kept the detector's three PTAT stages on trickle feeds once released (2.6 nA a feed at tt, and
+about as much again through their thin gates), and a second threshold device above the same offset cleared the
+delay node when the supply fell well below the release. In those scratch decks it asserted the reset at 0.59 to
+0.65 V on a 100 us fall at the seven conditions, and never on a fall from 1.5 to 0.9 V in 0.1 to 10 us.
+``por_drop`` re-armed with 1 and 10 us edges at every corner and crossing, and the reset drew 28.3 nW at tt in
+``por_ramp``'s window against 6.2 nW before.
+
+Reset re-arming soon after release
+----------------------------------
+
+That reset missed a drop to 0.4 V that came within about 20 us of release at slow and at ss 0 C with
+best-case passives (``por_early_drop`` read 0; ``por_drop`` with the fall moved to 105 us also missed). The
+brown-out comparator had no bias for about 50 us after release: in ``por_drop``'s timing its load's gate was
+below ground from the release at 85 us until about 140 us. The 2.6 nA trickle ran through two 500 um devices a branch, whose channel charge,
+lumped at their terminals in the model, drove the node between them to -3 V on the ramp, so the comparator's
+readiness rested on that charge rather than on a designed current. Its 28.3 nW was also read while that bias
+still moved; from 300 us on it drew 38.0 nA at tt.
+
+Attempts, each in scratch decks of the reset alone at the eight conditions:
+
+- One 0.15/100 um master into a 20-finger NMOS diode, with short one-finger trickle copies and the
+  brown-out load's gate held on a capacitor, met every reset row at 55 nW, but the diode node dipped to
+  -0.43 V on the ramp, and with the kit's non-quasi-static model on the master it missed drops within 2 us
+  of the ramp at slow: a 100 um channel takes microseconds to charge.
+- A 0.15/50 um master alone made the reset draw 103 nA at tt, too much for the 250 nW row.
+- A beta multiplier with a triode NMOS as its resistor drove its source node above VDD on the ramp and
+  needed a start-up circuit.
+- Without the held gate, the brown-out load's current falls with the supply, and at the 0.4 V plateau the
+  comparator did not decide.
+- A 0.15/50 um master in series with a 0.15/150 um device that a PMOS on RST_N bypasses while the reset is
+  asserted met every row, but the node between them reached -4 to -9 V on the ramp before the bypass
+  conducts. Splitting both devices into 10 and 15 um segments moved the excursion to the segments' nodes
+  (-1.7 V). The non-quasi-static model kept that node within -0.4 and +0.3 V, but stopped ngspice with a
+  time step too small in one run with 10 ns edges at slow, so it cannot serve the product netlist.
+
+The reset of this version keeps that series master and ties its middle node to VDD with a 12 x 12 um MIM
+capacitor, which takes the channel charge: the node stays inside the supply on every ramp and edge. After
+release it falls to its settled level in tens of microseconds (within 20 us at tt), and meanwhile the master
+carries more than its settled current, so the comparator is biased from the release on. The
+master draws about 68 nA while the reset is asserted and 17 nA once released, and four one-finger copies feed
+the PTAT stages at about 2 nA each. The brown-out load's gate follows the bias while the supply is high and is
+held on a 4 x 4 um MIM capacitor once it falls. With the non-quasi-static model on both master devices the
+early drops were still caught at tt, slow and ss 0 C with best-case passives, with 1 us and 10 ns edges. Every
+reset row holds at every corner and crossing (``doc/corners.rst``); the reset draws 37.9 nW at tt once settled.
 
 Slicer with a diode divider
 ---------------------------

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases
 through it at the worst corner and reported only faults they could show. Later readings of the plan and the
-results added cases S1 to S4. The table keeps each finding, how bad it was, what was done about it, and which
+results added cases S1 to S5. The table keeps each finding, how bad it was, what was done about it, and which
 bench or run covers it now.
 
 .. list-table::
@@ -107,8 +107,8 @@ bench or run covers it now.
    * - R13
      - The reset releases on a PMOS plus an NMOS threshold, from 0.545 V (ff 70 C) to 0.934 V (ss 0 C).
      - major
-     - The reset releases on one PMOS threshold above a three-stage PTAT offset: 0.797 to 0.848 V at tt, slow
-       and fast and 0.758 to 0.892 V over the crossings, 28.3 nW at tt once released.
+     - The reset releases on one PMOS threshold above a three-stage PTAT offset: 0.799 to 0.849 V at tt, slow
+       and fast and 0.759 to 0.893 V over the crossings, 37.9 nW at tt once settled.
      - ``por_ramp`` and ``por_fast`` at every corner (row ``por_release``), the crossings in
        ``doc/corners.rst``.
    * - R14
@@ -211,3 +211,9 @@ bench or run covers it now.
      - minor
      - Tables generated from the CI report of the commit they name; the carrier's return stated.
      - ``measure.results``; ``signoff/pending``.
+   * - S5
+     - At slow the reset missed a drop within 20 us of release: its brown-out bias came from nodes driven to
+       -3 V.
+     - major
+     - One master bias, stepped down at release; the load gate held on a capacitor.
+     - ``por_early_drop``, row ``por_rearm_early``.
