@@ -283,10 +283,11 @@ Reset re-arming soon after release
 That reset missed a drop to 0.4 V that came within about 20 us of release at slow and at ss 0 C with
 best-case passives (``por_early_drop`` read 0; ``por_drop`` with the fall moved to 105 us also missed). The
 brown-out comparator had no bias for about 50 us after release: in ``por_drop``'s timing its load's gate was
-below ground from the release at 85 us until about 140 us. The 2.6 nA trickle ran through two 500 um devices a branch, whose channel charge,
-lumped at their terminals in the model, drove the node between them to -3 V on the ramp, so the comparator's
-readiness rested on that charge rather than on a designed current. Its 28.3 nW was also read while that bias
-still moved; from 300 us on it drew 38.0 nA at tt.
+below ground from the release at 85 us until about 140 us. The 2.6 nA trickle ran through two 500 um devices a
+branch, whose channel charge, lumped at their terminals in the model, drove the node between them to -3 V on
+the ramp, so the comparator's readiness rested on that charge rather than on a designed current. Its 28.3 nW
+was also read while that bias still moved; held at 1.0 V in a scratch deck, it drew 38.0 nA at tt and 59.7 nA
+at fast from 300 to 400 us.
 
 Attempts, each in scratch decks of the reset alone at the eight conditions:
 
@@ -308,9 +309,9 @@ Attempts, each in scratch decks of the reset alone at the eight conditions:
 The reset of this version keeps that series master and ties its middle node to VDD with a 12 x 12 um MIM
 capacitor, which takes the channel charge: the node stays inside the supply on every ramp and edge. After
 release it falls to its settled level in tens of microseconds (within 20 us at tt), and meanwhile the master
-carries more than its settled current, so the comparator is biased from the release on. The
-master draws about 68 nA while the reset is asserted and 17 nA once released, and four one-finger copies feed
-the PTAT stages at about 2 nA each. The brown-out load's gate follows the bias while the supply is high and is
+carries more than its settled current, so the comparator is biased from the release on. The master draws
+about 68 nA while the reset is asserted and 17 nA once released, and four one-finger copies feed the PTAT
+stages at about 2 nA each. The brown-out load's gate follows the bias while the supply is high and is
 held on a 4 x 4 um MIM capacitor once it falls. With the non-quasi-static model on both master devices the
 early drops were still caught at tt, slow and ss 0 C with best-case passives, with 1 us and 10 ns edges. Every
 reset row holds at every corner and crossing (``doc/corners.rst``); the reset draws 37.9 nW at tt once settled.
